@@ -115,6 +115,22 @@ RULES = {
     "m3.1": 0.30,
     "m3.2": 0.30,
     "m3.4": 0.065,  # via2 enclosure
+    # via3 and met4
+    "via3.1": 0.20,
+    "via3.2": 0.20,
+    "via3.4": 0.06,  # met3 enclosure
+    "via3.5": 0.09,  # met3 enclosure, one direction
+    "m4.1": 0.30,
+    "m4.2": 0.30,
+    "m4.3": 0.065,  # via3 enclosure
+    "m4.4a": 0.24,  # area (um2)
+    # MIM capacitor
+    "capm.1": 1.0,  # width
+    "capm.2a": 0.84,  # spacing
+    "capm.3": 0.14,  # met3 enclosure
+    "capm.4": 0.14,  # enclosure of via3
+    "capm.5": 0.14,  # spacing to via3
+    "capm.11": 1.34,  # spacing to unrelated met3, as Magic checks it (the rule manual gives 0.5)
     # latch-up
     "LU.2": 15.0,  # n+ diff to p+ tap
     "LU.3": 15.0,  # p+ diff to n+ tap
