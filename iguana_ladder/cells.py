@@ -1,5 +1,7 @@
+from .primitives.bulk_pair import BulkPair
 from .primitives.guard import GuardPair
 from .primitives.ladder import LadderArray
+from .primitives.mirror import CascodeMirror, Mirror
 from .primitives.mos import MosFinger
 from .sizing.division import Network, Section
 
@@ -18,5 +20,8 @@ def standalone_cells() -> dict:
         LadderArray("prim_ladder_r2r", R2R_SECTIONS, w=1.0, l=8.0),
         LadderArray("prim_ladder_rows", SIX_R2R_SECTIONS, w=0.975, l=4.0, per_row=3),
         GuardPair("prim_guard", MosFinger("guard_pfet", "pfet_01v8_lvt", w=1.0, l=1.0, fingers=2)),
+        Mirror("prim_mirror", "pfet_01v8_lvt", w=2.0, l=2.0, inputs=1, outputs=4, guard=True),
+        CascodeMirror("prim_cascode", "nfet_01v8_lvt", w=1.0, l=4.0, l_cascode=1.0, regulated=True),
+        BulkPair("prim_bulk_pair", w=2.0, l=2.0),
     ]
     return {cell.name: cell for cell in cells}

@@ -5,9 +5,12 @@ import pytest
 
 from iguana_ladder.cells import PARALLEL_SECTION, R2R_SECTIONS, standalone_cells
 from iguana_ladder.geometry import Box, Drawing
+from iguana_ladder.primitives.bulk_pair import BulkPair
 from iguana_ladder.primitives.guard import GuardPair, GuardRing
 from iguana_ladder.primitives.ladder import LadderArray, check_latchup
+from iguana_ladder.primitives.mirror import CascodeMirror, Mirror
 from iguana_ladder.primitives.mos import MosFinger
+from iguana_ladder.primitives.rows import spread
 
 
 def region(drawing: Drawing, layer: str) -> db.Region:
@@ -177,3 +180,78 @@ def test_lef_obstruction_keeps_the_ring_open(tmp_path):
         assert not (float(x0) < centre.cx < float(x1) and float(y0) < centre.cy < float(y1))
     assert "POLYGON" not in lef
     assert re.search(r"PIN VSS\n    DIRECTION INOUT ;\n    USE GROUND ;", lef)
+
+
+# MIRRORS
+
+def test_spread_keeps_a_common_centroid():
+    assert spread(1, 4) == [1, 1, 0, 1, 1]
+    assert spread(2, 2) == [1, 0, 0, 1]
+    assert spread(2, 8) == [1, 1, 0, 1, 1, 1, 1, 0, 1, 1]
+    for first, second in ((1, 4), (3, 6), (2, 5), (1, 1), (3, 5)):
+        order = spread(first, second)
+        assert (order.count(0), order.count(1)) == (first, second)
+
+
+def test_mirror_ratio_is_the_unit_count():
+    mirror = Mirror("m", "pfet_01v8_lvt", w=2.0, l=2.0, inputs=1, outputs=4, guard=True)
+    assert mirror.pattern() == ["OUT", "OUT", "IN", "OUT", "OUT"]
+    lines = devices(mirror.spice())
+    inputs = [line for line in lines if line[0].startswith("XA")]
+    outputs = [line for line in lines if line[0].startswith("XB")]
+    dummies = [line for line in lines if line[0].startswith("XDUM")]
+    assert len(inputs) == 2 and all(line[1:4] == ["IN", "IN", "S"] for line in inputs)
+    assert len(outputs) == 8 and all(line[1:4] == ["OUT", "IN", "S"] for line in outputs)
+    assert len(dummies) == 2 and all(line[1] == line[3] == "S" for line in dummies)
+    drawing = mirror.draw()
+    assert (region(drawing, "poly") & region(drawing, "diff")).count() == 12
+    assert {pin.net for pin in drawing.pins} == {"IN", "OUT", "S", "B", "VSS"}
+
+
+def test_mirror_refuses_odd_units_and_far_taps():
+    with pytest.raises(ValueError, match="even number"):
+        Mirror("m", "nfet_01v8_lvt", w=1.0, l=1.0, fingers=3)
+    with pytest.raises(ValueError, match="at least one"):
+        Mirror("m", "nfet_01v8_lvt", w=1.0, l=1.0, inputs=0)
+    with pytest.raises(ValueError, match="substrate"):
+        Mirror("m", "nfet_01v8_lvt", w=1.0, l=1.0, guard=True)
+    with pytest.raises(ValueError, match="latch-up"):
+        Mirror("m", "pfet_01v8_lvt", w=2.0, l=4.0, inputs=1, outputs=4)
+    split = Mirror("m", "pfet_01v8_lvt", w=2.0, l=4.0, inputs=1, outputs=4, per_row=2)
+    assert len(split.islands()) == 3
+    assert region(split.draw(), "nwell").count() == 1
+
+
+def test_cascode_mirror_regulated_output_takes_its_gate_from_a_port():
+    plain = CascodeMirror("c", "nfet_01v8_lvt", w=1.0, l=4.0, l_cascode=1.0)
+    regulated = CascodeMirror("c", "nfet_01v8_lvt", w=1.0, l=4.0, l_cascode=1.0, regulated=True)
+    assert plain.ports == ["IN", "OUT", "S", "B"]
+    assert regulated.ports == ["IN", "OUT", "VC", "X", "Y", "S", "B"]
+    output_cascodes = [line for line in devices(regulated.spice()) if line[0].startswith("XCB")]
+    assert output_cascodes and all(line[1:4] == ["OUT", "VC", "Y"] for line in output_cascodes)
+    assert all(line[1:4] == ["OUT", "IN", "Y"] for line in devices(plain.spice()) if line[0].startswith("XCB"))
+    assert {line[-1] for line in devices(plain.spice()) if line[0].startswith("XC")} == {"L=1"}
+    gates = region(regulated.draw(), "poly") & region(regulated.draw(), "diff")
+    assert gates.count() == 14
+
+
+# BULK-DRIVEN PAIR
+
+def test_bulk_pair_sits_in_four_wells_abba():
+    pair = BulkPair("p", w=2.0, l=2.0)
+    lines = devices(pair.spice())
+    assert [line[4] for line in lines if not line[0].startswith("XDUM")] == ["INA"] * 2 + ["INB"] * 4 + ["INA"] * 2
+    assert all(line[2:4] == ["G", "S"] for line in lines if not line[0].startswith("XDUM"))
+    drawing = pair.draw()
+    wells = sorted(region(drawing, "nwell").each(), key=lambda w: w.bbox().left)
+    assert len(wells) == 4
+    for left, right in zip(wells, wells[1:]):
+        assert right.bbox().left - left.bbox().right >= round(1000 * 1.27)
+    taps = region(drawing, "tap") - region(drawing, "nwell").sized(-1)
+    assert all((region(drawing, "tap") & db.Region(well)).count() == 2 for well in wells)
+    assert taps.count() == 1  # the substrate ring
+
+
+def test_bulk_pair_refuses_odd_fingers():
+    with pytest.raises(ValueError, match="even number"):
+        BulkPair("p", w=1.0, l=1.0, fingers=1)
