@@ -1,5 +1,6 @@
 from .primitives.guard import GuardPair
 from .primitives.ladder import LadderArray
+from .primitives.mim import MimArray
 from .primitives.mos import MosFinger
 from .sizing.division import Network, Section
 
@@ -18,5 +19,7 @@ def standalone_cells() -> dict:
         LadderArray("prim_ladder_r2r", R2R_SECTIONS, w=1.0, l=8.0),
         LadderArray("prim_ladder_rows", SIX_R2R_SECTIONS, w=0.975, l=4.0, per_row=3),
         GuardPair("prim_guard", MosFinger("guard_pfet", "pfet_01v8_lvt", w=1.0, l=1.0, fingers=2)),
+        MimArray("prim_mim", rows=4, columns=4, w=20.0, l=20.0),
+        MimArray("prim_mim_dummy", rows=2, columns=2, w=20.0, l=20.0, dummy_ring=True),
     ]
     return {cell.name: cell for cell in cells}

@@ -1,4 +1,5 @@
 from .guard import GuardRing
+from .mim import MimArray
 from .mos import MosFinger
 
-__all__ = ["GuardRing", "MosFinger"]
+__all__ = ["GuardRing", "MimArray", "MosFinger"]
