@@ -20,10 +20,15 @@ specification is listed in `signoff/pending`, which CI prints on every run.
 | `MosFinger` | `iguana_ladder.primitives.mos` | `prim_mos`, `prim_mos_p` | nfet_01v8_lvt or pfet_01v8_lvt fingers on shared diffusion, gates contacted on one side, a tap at each end |
 | `GuardRing` | `iguana_ladder.primitives.guard` | `prim_guard` | closed p+ substrate ring or n+ well ring around a box, contacted to met1 (the test cell, a `GuardPair`, puts a pfet in a well ring inside a substrate ring) |
 | `LadderArray` | `iguana_ladder.primitives.ladder` | `prim_ladder_par`, `prim_ladder_r2r`, `prim_ladder_rows` | pfet_01v8_lvt units of one W and L in rows under one gate line, a dummy at each row end, in one n-well with its ring |
+| `MimArray` | `iguana_ladder.primitives.mim` | `prim_mim`, `prim_mim_dummy` | cap_mim_m3_1 units on one met3 bottom plate, top plates strapped on met4, optionally inside a ring of dummies whose plates are both tied to the bottom plate |
 
 `iguana_ladder.sizing.division` takes a network as integer unit counts and returns its division
 ratio as an exact fraction by nodal analysis in pseudo-conductances. A drawn W or L never enters
-it. The design rules that the generators use are in `iguana_ladder/tech.py`, named as in the
+it. `iguana_ladder.sizing.mim` gives the capacitance of a drawn MIM array at a passive corner
+from Ca and dw in the kit's own parameter files. The kit's combined model has no perimeter
+term, so none is added unless a caller passes one.
+
+The design rules that the generators use are in `iguana_ladder/tech.py`, named as in the
 kit's periphery rule manual.
 
 ## Commands
@@ -32,7 +37,7 @@ On a fresh machine of the project's kind, these two commands do all set-up (Debi
 packages by name) and then their work:
 
     make signoff    # builds every GDS, SPICE and LEF into build/ and signs off the block
-    make test       # runs the tests
+    make test       # builds the views, then runs the tests, one of which extracts prim_mim and runs ngspice
 
 `make build` writes the views (after the same set-up on a fresh machine), and `make clean` removes build/. Study decks in studies/
 have their own targets (`make study-well-forward`), which run ngspice on the kit's models.
