@@ -21,7 +21,7 @@ build: $(SETUP)
 	$(PYTHON) -m iguana_ladder.build $(BUILD)
 
 # CHECKS
-test: $(SETUP)
+test: build
 	$(PYTHON) -m pytest -q tests
 
 signoff: build

@@ -1,0 +1,199 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from iguana_ladder.build import build
+from iguana_ladder.geometry import Drawing
+from iguana_ladder.primitives.mim import MimArray
+from iguana_ladder.sizing.mim import KitError, capacitance, kit_folder, mim_model
+from iguana_ladder.tech import DBU, rule
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def boxes(drawing: Drawing, layer: str) -> list[db.Box]:
+    return [polygon.bbox() for polygon in drawing.region(layer).each()]
+
+
+def grown(box: db.Box, um: float) -> db.Box:
+    return box.enlarged(round(um / DBU), round(um / DBU))
+
+
+# CAPACITANCE
+
+def test_capacitance_at_cap_high_by_hand():
+    # 16 units of (20 + 0.245)^2 um2 at 2.23 fF/um2
+    assert capacitance(MimArray("c", rows=4, columns=4), "high") == pytest.approx(14.623806e-12, rel=1e-6)
+
+
+def test_corners_are_ordered():
+    array = MimArray("c", rows=4, columns=4)
+    low, nom, high = (capacitance(array, corner) for corner in ("low", "nom", "high"))
+    assert low < nom < high
+
+
+def test_perimeter_term_is_zero_unless_given():
+    array = MimArray("c", rows=2, columns=3, w=10.0, l=20.0)
+    area = capacitance(array, "nom")
+    assert capacitance(array, "nom", perimeter=0.0) == area
+    assert capacitance(array, "nom", perimeter=1e-17) == pytest.approx(area + 6 * 1e-17 * 60)
+
+
+def test_dummies_add_no_capacitance():
+    plain = MimArray("c", rows=2, columns=2)
+    ring = MimArray("c", rows=2, columns=2, dummy_ring=True)
+    assert capacitance(ring, "nom") == capacitance(plain, "nom")
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(ValueError, match="corner"):
+        mim_model("typical")
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    with pytest.raises(KitError, match="does not exist"):
+        mim_model("high", tmp_path / "nokit")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError, match="PDK_ROOT"):
+        mim_model("high")
+
+
+@pytest.mark.parametrize("old, new", [
+    (r"^\.param sw_cap_mim_ca =.*\n", ""),
+    (r"^\.param sw_cap_mim_dw =.*\n", ""),
+    (r"corner_factor\*9\.4", "corner_factr*9.4"),
+    (r"\{2e-15\+", "{2e-15+*"),
+    (r"\{1\.5e-07", "{0.15u"),
+    (r"^(\.param sw_cap_mim_ca =.*\n)", r"\1\1"),
+    (r"^(\.param sw_cap_mim_dw =.*\n)", r"\1+ 1e-8\n"),
+])
+def test_garbled_parameter_file_fails(tmp_path, old, new):
+    text = (kit_folder() / "parameters_cap_high.spice").read_text()
+    garbled = re.sub(old, new, text, count=1, flags=re.M)
+    assert garbled != text
+    (tmp_path / "parameters_cap_high.spice").write_text(garbled)
+    with pytest.raises(KitError):
+        mim_model("high", tmp_path)
+
+
+def test_clean_copy_of_the_kit_reads(tmp_path):
+    shutil.copy(kit_folder() / "parameters_cap_high.spice", tmp_path)
+    assert mim_model("high", tmp_path) == mim_model("high")
+
+
+# LAYOUT
+
+def test_plates_sit_on_one_bottom_plate():
+    drawing = MimArray("m", rows=4, columns=4).draw()
+    plates = boxes(drawing, "capm")
+    assert len(plates) == 16
+    assert all(plate.width() == plate.height() == 20000 for plate in plates)
+    met3 = drawing.region("met3").merged()
+    assert met3.count() == 1
+    assert all((db.Region(grown(plate, rule("capm.3"))) - met3).is_empty() for plate in plates)
+
+
+def test_every_via3_lands_inside_a_plate():
+    drawing = MimArray("m", rows=4, columns=4, w=10.0, l=3.005).draw()
+    plates = boxes(drawing, "capm")
+    vias = boxes(drawing, "via3")
+    assert len(vias) >= 16
+    assert all(any(via.inside(grown(plate, -rule("capm.4"))) for plate in plates) for via in vias)
+    assert drawing.region("met4").merged().count() == 1
+    assert (drawing.region("via3") - drawing.region("met4")).is_empty()
+
+
+def test_ports_are_pinned_on_their_plates():
+    drawing = MimArray("m", rows=2, columns=2).draw()
+    assert sorted((pin.net, pin.layer) for pin in drawing.pins) == [("BOT", "met3"), ("TOP", "met4")]
+
+
+def test_dummy_ring_ties_both_plates_to_bot():
+    array = MimArray("m", rows=2, columns=2, dummy_ring=True)
+    drawing = array.draw()
+    assert len(boxes(drawing, "capm")) == 16
+    lines = [line.split() for line in array.spice().splitlines() if line.startswith("X")]
+    dummies = [line for line in lines if line[0].startswith("XDUM")]
+    assert len(dummies) == 12 and all(line[1:3] == ["BOT", "BOT"] for line in dummies)
+    units = [line for line in lines if line[0].startswith("XC")]
+    assert len(units) == 4 and all(line[1:3] == ["TOP", "BOT"] for line in units)
+    assert all(line[3:] == ["sky130_fd_pr__cap_mim_m3_1", "W=20", "L=20"] for line in lines)
+
+    # dummy met4 apart from TOP, tied to met3 clear of every plate
+    assert drawing.region("met4").merged().count() == 2
+    capm = drawing.region("capm")
+    plates = boxes(drawing, "capm")
+    ties = [via for via in boxes(drawing, "via3")
+            if not any(via.inside(grown(plate, -rule("capm.4"))) for plate in plates)]
+    assert len(ties) == 12
+    assert all((db.Region(grown(via, rule("capm.5"))) & capm).is_empty() for via in ties)
+
+
+def test_units_are_repeated_not_multiplied():
+    spice = MimArray("m", rows=3, columns=2, w=5.0, l=7.5).spice()
+    assert len(re.findall(r"^XC\d+_\d+ TOP BOT sky130_fd_pr__cap_mim_m3_1 W=5 L=7.5$", spice, re.M)) == 6
+    assert not re.search(r"\b(m|mult)=", spice, re.I)
+
+
+@pytest.mark.parametrize("fields, message", [
+    ({"w": 0.995}, "below"),
+    ({"l": 0.995}, "below"),
+    ({"w": 1.002}, "grid"),
+    ({"w": 1.0, "l": 20.005}, "aspect"),
+    ({"l": 1.0, "w": 20.005}, "aspect"),
+    ({"rows": 0}, "rows"),
+    ({"columns": 0}, "columns"),
+    ({"rows": 2.0}, "rows"),
+])
+def test_fields_are_checked(fields, message):
+    with pytest.raises(ValueError, match=message):
+        MimArray("m", **{"rows": 1, "columns": 1, **fields})
+
+
+def test_fields_at_their_limits_pass():
+    MimArray("m", rows=1, columns=1, w=1.0, l=1.0)
+    MimArray("m", rows=1, columns=1, w=1.0, l=20.0)
+    MimArray("m", rows=1, columns=1, w=20.0, l=1.0)
+
+
+# EXTRACTED ARRAY IN NGSPICE
+
+def kit_section(library: Path, section: str) -> str:
+    text = library.read_text()
+    found = re.search(rf"^\.lib {section}\n(.*?)^\.endl {section}", text, re.M | re.S)
+    assert found, f"{library} has no section {section}"
+    return found.group(1)
+
+
+def test_extracted_prim_mim_matches_the_model_at_cap_high(tmp_path):
+    library = kit_folder().parent / "sky130.lib.spice"
+    section = kit_section(library, "hh")
+    assert "parameters_cap_high.spice" in section and "parameters_fet_tt.spice" in section
+
+    # build and extract
+    build(ROOT / "build", ["prim_mim"])
+    extracted = ROOT / "build" / "extracted" / "prim_mim.spice"
+    extracted.unlink(missing_ok=True)
+    subprocess.run(["signoff", "extract", "signoff/integrator.toml", "prim_mim"], cwd=ROOT, check=True)
+    assert extracted.is_file()
+
+    # AC run, one thread, in its own folder
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "deck.sp").write_text(
+        f"* mim_ac on the extracted prim_mim at cap high\n.lib {library} hh\n"
+        f".include {extracted}\n.include {CASES / 'mim_ac.sp'}\n")
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    assert run.returncode == 0, log
+    assert not re.search(r"error", log, re.I), log
+    figures = re.findall(r"^c_top_bot = ([-+0-9.eE]+)$", log, re.M)
+    assert len(figures) == 1, log
+
+    measured = float(figures[0])
+    calculated = capacitance(MimArray("prim_mim", rows=4, columns=4), "high")
+    assert measured == pytest.approx(calculated, rel=0.01), f"{measured:.5e} F against {calculated:.5e} F"
