@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD ?= build
 SETUP := $(BUILD)/.setup
 
-.PHONY: all setup build test signoff clean study-well-forward
+.PHONY: all setup build test signoff clean study-well-forward doc-matching
 
 all: build
 
@@ -21,11 +21,16 @@ build: $(SETUP)
 	$(PYTHON) -m iguana_ladder.build $(BUILD)
 
 # CHECKS
-test: $(SETUP)
+test: build
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
 	signoff run signoff/integrator.toml
+
+# DOCUMENTS
+doc-matching: build
+	signoff extract signoff/integrator.toml prim_mirror
+	$(PYTHON) -m iguana_ladder.sizing.matching build/extracted/prim_mirror.spice doc/mirror_matching.rst
 
 clean:
 	rm -rf $(BUILD)

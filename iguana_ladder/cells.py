@@ -1,6 +1,7 @@
 from .primitives.bulk_pair import BulkPair
 from .primitives.guard import GuardPair
 from .primitives.ladder import LadderArray
+from .primitives.mim import MimArray
 from .primitives.mirror import CascodeMirror, Mirror
 from .primitives.mos import MosFinger
 from .sizing.division import Network, Section
@@ -23,5 +24,7 @@ def standalone_cells() -> dict:
         Mirror("prim_mirror", "pfet_01v8_lvt", w=2.0, l=2.0, inputs=1, outputs=4, guard=True),
         CascodeMirror("prim_cascode", "nfet_01v8_lvt", w=1.0, l=4.0, l_cascode=1.0, regulated=True),
         BulkPair("prim_bulk_pair", w=2.0, l=2.0),
+        MimArray("prim_mim", rows=4, columns=4, w=20.0, l=20.0),
+        MimArray("prim_mim_dummy", rows=2, columns=2, w=20.0, l=20.0, dummy_ring=True),
     ]
     return {cell.name: cell for cell in cells}

@@ -1,24 +1,30 @@
+import math
 import os
 import re
 import subprocess
 from pathlib import Path
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
                    r"unable to open|undefined parameter|could not find|too (few|many) parameters", re.I)
 
 
+class KitError(RuntimeError):
+    """The kit's model files are missing, or hold no line that is needed."""
+
+
 class SpiceError(RuntimeError):
-    pass
+    """A simulation failed, or printed a figure that can't be read."""
 
 
 def kit_folder() -> Path:
+    """The kit's combined model library, which ngspice and sign-off both simulate."""
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise SpiceError("PDK_ROOT is not set")
+        raise KitError("PDK_ROOT is not set, so the kit's models can't be found")
     folder = Path(root) / "sky130A" / "libs.tech" / "combined"
     if not (folder / "sky130.lib.spice").is_file():
-        raise SpiceError(f"no model library in {folder}")
+        raise KitError(f"{folder / 'sky130.lib.spice'} does not exist")
     return folder
 
 
@@ -36,7 +42,9 @@ def figures(text: str) -> dict[str, list[float]]:
         try:
             value = float(match[2])
         except ValueError:
-            raise SpiceError(f"unparsed figure line: {line.strip()}") from None
+            value = math.nan
+        if not math.isfinite(value):
+            raise SpiceError(f"unparsed figure line: {line.strip()}")
         found.setdefault(match[1].lower(), []).append(value)
     return found
 
