@@ -2,7 +2,8 @@ PYTHON ?= python3
 BUILD ?= build
 SETUP := $(BUILD)/.setup
 
-.PHONY: all setup build test signoff clean study-well-forward doc-matching
+.PHONY: all setup build test signoff clean study-well-forward doc-matching division-table \
+        study-splitter study-splitter-r2r study-splitter-headroom
 
 all: build
 
@@ -28,6 +29,9 @@ signoff: build
 	signoff run signoff/integrator.toml
 
 # DOCUMENTS
+division-table: $(SETUP)
+	$(PYTHON) -m iguana_ladder.sizing.division iguana_ladder/sizing/division_table.csv
+
 doc-matching: build
 	signoff extract signoff/integrator.toml prim_mirror
 	$(PYTHON) -m iguana_ladder.sizing.matching build/extracted/prim_mirror.spice doc/mirror_matching.rst
@@ -54,3 +58,15 @@ study-well-forward:
 	    echo "corner $$corner"; \
 	    grep -E '_at_[0-9.]+ = [-0-9.eE+]+$$' $$deck.log || exit 1; \
 	done
+
+# The splitter studies write their tables into doc/splitter/, one ngspice thread a run.
+STUDY_JOBS ?= 4
+
+study-splitter: $(SETUP)
+	$(PYTHON) studies/splitter.py --out doc/splitter/sections.rst --work $(BUILD)/studies/splitter --jobs $(STUDY_JOBS)
+
+study-splitter-r2r: $(SETUP)
+	$(PYTHON) studies/splitter_r2r.py --out doc/splitter/r2r.rst --work $(BUILD)/studies/r2r
+
+study-splitter-headroom: $(SETUP)
+	$(PYTHON) studies/splitter_headroom.py --out doc/splitter/headroom.rst --work $(BUILD)/studies/headroom

@@ -31,9 +31,9 @@ beside it.
      - critical
      - Every drain of a section is saturated and held within 10 mV of the others, units are at least 8 um
        long, and the splitter is studied on the schematic before layout (form as in finding 13).
-     - Splitter study (L, inversion level, saturation margin, 20 mV forced output offset, input current,
-       0 to 100 C), then the division bench at three corners and the temp bench. Not built yet:
-       ``unbuilt:study:splitter``, ``unbuilt:bench:division``, ``unbuilt:bench:temp``.
+     - Splitter study (``make study-splitter``: L, inversion level, saturation margin, forced output
+       offsets of 10 and 20 mV, input current, 0 to 100 C), then the division bench at three corners and
+       the temp bench. Not built yet: ``unbuilt:bench:division``, ``unbuilt:bench:temp``.
    * - 2
      - A pfet mirror from ``vdd`` was to turn side B. At Vsg = 0 a pfet_01v8_lvt of W 1 um, L 20 um carries
        about 8 pA at tt, 85 C and 55 pA at ff, 85 C, against 2.75 pA in side B at code 15. The mirror cannot
@@ -121,8 +121,9 @@ beside it.
        codes. The first plan took 64 x 1.25^15 for the paper's table.
      - minor
      - Code k maps to about 64 x 1.25^k for k = 0 to 15, and the departure at code 15 (1,819) is stated.
-     - Sizing test that compares the recomputed table with the paper's 13 entries. Not written yet:
-       ``unbuilt:sizing:division_table``, with unit counts from ``unbuilt:study:splitter``.
+     - ``test_table_against_the_reference_paper`` in ``tests/test_division.py`` compares the generated
+       table (``make division-table``) with the paper's 13 entries and states the departure of every
+       code, code 15 included (+0.13% from 64 x 1.25^15).
    * - 12
      - An off pfet_01v8_lvt of W 1 um, L 0.35 um leaks about 74 nA at ff, 85 C and 1.98 V, and ten of them
        add 0.7 uA to the supply.
@@ -140,8 +141,9 @@ beside it.
        within 10 mV, and are cascaded, unless the splitter study finds a better form. The study must weigh
        the headroom of six stacked sections at 1.62 V.
      - Splitter study that reproduces the three cases on the schematic and reports the chosen form over
-       codes, input current, drain offset and temperature, then the division bench at three corners. Not
-       built yet: ``unbuilt:study:splitter``, ``unbuilt:bench:division``.
+       codes, input current, drain offset and temperature (``make study-splitter-r2r``,
+       ``make study-splitter``), then the division bench at three corners. Not built yet:
+       ``unbuilt:bench:division``.
 
 The CI time budget was not shown to fail, but the first plan stated it for 8 cores only. Sign-off
 is now held to 25 minutes on 8 cores so that a 2-core machine stays within 60 minutes, and CI prints
@@ -151,8 +153,30 @@ Second review of the plan
 -------------------------
 
 A second review of the plan found two cases. Both concern parts not built yet, and both stay open
-under the pending rows named with them. Case 1 depends on the splitter's form, which the splitter
-study has not fixed, so nothing was simulated for it. Case 2 was checked on one device.
+under the pending rows named with them. Case 1 is now tested by the headroom run of the splitter
+study. Case 2 was checked on one device and is tested when the OTA is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 10 42
+
+   * - case
+     - run that tests it
+     - state
+     - result
+   * - 1
+     - ``make study-splitter-headroom``: both sides on transistors from ``vdd`` through the feeding
+       mirror and three sections into ``out`` at 1.0 V (side A) and from ``out`` at 0.6 V to ``vss``
+       (side B), at tt, ss_cold and ff_hot (the splitter study, headroom section)
+     - open
+     - Three sections fit at ss_cold with 4.7 UT or more across each section. At ff_hot the
+       sections lose their margin to p+ junction leakage under open-loop replica gate biases, so
+       the cell needs servoed gates (``unbuilt:cell:splitter``).
+   * - 2
+     - the OTA bench and the input-junction run of the OTA issue (``unbuilt:bench:ota``,
+       ``unbuilt:cell:ota``); ``make study-well-forward`` checked one device
+     - open
+     - see below
 
 Case 1. The splitter stack ends below ``out``.
    At ss_cold and 1.62 V with ``inp`` at 1.0 V, the feeding mirror takes 0.15 V and six sections
@@ -162,10 +186,10 @@ Case 1. The splitter stack ends below ``out``.
    0.6 to 1.0 V at every corner. The division bench holds the output drains itself, so the splitter
    passes alone and the fault appears only in the assembled integrator.
 
-   When the splitter is built, its study must budget the whole path from ``vdd`` to ``out`` at 1.0 V
-   (0.62 V in all), with at most three stacked sections or a fold while the current is still at the
-   nA level. The pending rows are ``unbuilt:study:splitter``, ``unbuilt:cell:splitter`` and
-   ``unbuilt:cell:outstage``.
+   The splitter study now uses three stacked sections of 0.12 V each under a 0.15 V feed, which
+   leaves 0.11 V across side A's pass device at ss_cold with ``out`` at 1.0 V. Its headroom run
+   (``make study-splitter-headroom``) is the test of this case. The pending rows are
+   ``unbuilt:cell:splitter`` and ``unbuilt:cell:outstage``.
 
 Case 2. One ``vctrl`` line for the tail and the pair's gates forward-biases the input wells.
    At 1.62 V the plan puts ``vctrl`` near 0.4 V and the common source near 0.85 V, so a well at

@@ -6,6 +6,7 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
+                   r"no convergence|singular matrix|"
                    r"unable to open|undefined parameter|could not find|too (few|many) parameters", re.I)
 
 

@@ -1,0 +1,173 @@
+Splitter study
+==============
+
+Each side of the integrator divides its nA current by D(code) in three stacked sections of
+parallel pfet_01v8_lvt units. We chose this form on the kit's models, on the schematic, before
+the splitter cell is drawn. The tables below come from three Make targets, each of which writes
+one generated file under doc/splitter/:
+
+- ``make study-splitter-r2r`` (doc/splitter/r2r.rst): the R-2R forms, finding 13 and a fold
+- ``make study-splitter`` (doc/splitter/sections.rst): the chosen form over corners, L,
+  temperature, drain offset, input current and margin
+- ``make study-splitter-headroom`` (doc/splitter/headroom.rst): both sides on transistors from
+  ``vdd`` into ``out``
+
+Every deck runs with ``gmin=1e-17`` and ``abstol=1e-17``. A run at ``1e-18`` moved no output
+current by more than 0.005% (``make study-splitter``, first line of its table file).
+
+Chosen form
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - section
+     - code bits
+     - units
+     - units to the output
+     - ratio
+   * - 1
+     - none
+     - 64
+     - 1
+     - 64
+   * - 2
+     - 0 and 1
+     - 125
+     - 125, 100, 80, 64
+     - 1, 1.25, 1.5625, 1.953125
+   * - 3
+     - 2 and 3
+     - 102
+     - 102, 42, 17, 7
+     - 1, 2.43, 6.00, 14.57
+
+- The unit is a pfet_01v8_lvt of W 1 um and L 8 um with its bulk at ``vdd``. The units of a
+  section share source, gate and bulk, and every drain is saturated.
+- The output drain of a section is the source node of the next. Each section's discards are
+  held at the potential of its output drain.
+- D(code) is the product of the three ratios. The exact table is generated from the unit counts
+  in ``iguana_ladder/sizing/division.py`` by ``make division-table`` into
+  ``iguana_ladder/sizing/division_table.csv``. It lies within 0.67% of 64 x 1.25^code, and D
+  rises by at least 24% at every step. Section 3's 102 units were chosen over 100 because they
+  bring the worst departure from 1.8% to 0.67%.
+- The paper's table (Section III.B, Table II) holds 13 of our 16 codes. Codes 0 to 3 equal it,
+  codes 4 to 7 lie 0.53% below it, codes 8 to 11 0.66% above and codes 12 to 14 0.13% above.
+  Code 15 (1,821.4) has no entry and lies 0.13% above 64 x 1.25^15.
+
+Each two-bit section decodes its bits to a thermometer code. Step m of the section sends its first
+m steered groups to the discard, so the output count falls at every step and no unit ever moves
+from the discard back to the output as the code rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bits
+     - section 2 groups at the discard (25, 20, 16 units)
+     - section 3 groups at the discard (60, 25, 10 units)
+   * - 00
+     - none
+     - none
+   * - 01
+     - first
+     - first
+   * - 10
+     - first, second
+     - first, second
+   * - 11
+     - all three
+     - all three
+
+Biases
+------
+
+- Section sources sit at ``vdd`` - 0.15 V, - 0.27 V and - 0.39 V, and the last output drain at
+  ``vdd`` - 0.51 V. That is 0.12 V across each section and 0.15 V for the feeding mirror.
+- Each section's gate is servoed so that the section's source stays at its planned potential.
+  Gates from replica units at the planned unit current give the same result at 0 and 27 C, but
+  at ff_hot the p+ junction leakage adds to the deep sections' current, the sources rise, and
+  section 3 is left with 20 mV (0.7 UT) of drain margin. With servoed gates the least margin at
+  ff_hot is 103 mV (``make study-splitter-headroom``).
+- At ff_hot the servo puts the gates of sections 2 and 3 above their sources, because units that
+  carry under 1 pA at 85 C need a negative Vsg. The servo amplifiers must therefore swing to
+  ``vdd``.
+- Every discard node is held within 5 mV of its section's output. An offset of 10 mV on all three
+  sections' discards moves D by 1.1% at L 8 um and 0.12 V of margin, and 20 mV by 2.5%
+  (``make study-splitter``).
+
+Reasons
+-------
+
+R-2R networks divide wrongly in weak inversion on the kit's models. The two six-section
+layouts divide by 45 to 46 (two units in parallel between nodes) and 53.3 to 54.0 (two units
+stacked in each termination) instead of 64 at tt, 27 C and L 8 um. The second layout reproduces
+finding 13's 53 and its 129 mV node span. In strong inversion both divide by 64.0, but 1 mV on
+the output termination moves D to 7.4 or reverses the output current, rather than to the 27 and
+174 that finding 13 gave. At L 4 um the weak-inversion forms come closer (60.9 and 62.5), which
+we did not pursue, because their error still depends on the corner (``make study-splitter-r2r``).
+
+A fold at the nA level needs a mirror at 78 pA. A pfet mirror cannot be set at ff_hot, where its
+input sits at Vsg of 15 mV and its zero-drive leakage is 187% of the signal. An nfet mirror is
+5.8% in error for 0.2 V between its drains at tt and mismatches by 2.1% with 16 fingers a side
+(``make study-splitter-r2r``).
+
+Parallel units with equal drains divide almost exactly. At 0 and 27 C the worst error over the
+16 codes is 0.14% at every corner and L, and the incremental division (the change of output for
+a change of input between 4.5 and 5.5 nA) is within 0.07% (``make study-splitter``).
+
+- L 4 um doubles the sensitivity to a discard offset (2.3% for 10 mV against 1.1% at L 8 and
+  16 um), and L 16 um doubles the area for no gain, so L 8 um is chosen.
+- A margin of 0.094 V (4 UT at 0 C) gives 2.4% for a 10 mV offset, 0.12 V gives 1.1% and 0.15 V
+  0.56%. The headroom below allows 0.12 V.
+
+Headroom
+--------
+
+This is the test of the second review's case 1. Both sides were run on transistors at the three
+corners, each at its own supply and temperature (``make study-splitter-headroom``).
+
+- Side A: a pfet mirror of 4 x W 5 um, L 10 um feeds the sections from ``vdd``, and a pfet pass
+  device of W 1 um and L 8 um carries the last output into ``out`` held at 1.0 V. The pass
+  device's gate comes from a replica whose source sits at the planned last-drain potential.
+- Side B: the same sections end at the same potential, held there by the bench, and their
+  current enters an nfet regulated-cascode mirror of W 0.42 um and L 20 um devices that sinks
+  it from ``out`` held at 0.6 V. The output cascode's gate comes from a replica on the mirror's
+  input.
+- The discards of section 1 and the steered groups are held at their section's output by the
+  bench, which stands in for the discard regulation and the steering switches of the cell.
+
+At ss_cold (1.62 V, 0 C) every section keeps at least 119 mV (5.1 UT) across it, the feeding
+mirror 150 mV and the pass device 110 mV, with ``out`` at 1.0 V. At tt the least section margin
+is 4.6 UT and at ff_hot 3.3 UT. The division error of both sides stays within 0.94% at tt and
+ss_cold. Most of it at code 15 is the pass device's drain leakage into ``out``, drawn here
+without junction geometry. The feeding mirror itself delivers 2.0% (tt) and 3.2% (ss_cold) less
+than its input, which scales Gm and not the ratio.
+
+Leakage at 85 C
+---------------
+
+The p+ junctions of the deep nodes leak into the well, mostly along their isolation edge. A
+unit with its own source and drain (0.285 um of diffusion at each end) gives the output a
+constant 35.7 pA at code 0 and 1.79 pA at code 15 at 85 C, against 78.1 and 2.75 pA of signal,
+so the absolute ratio D falls by 31 to 39%. At 100 C the figures are 132 pA and 6.6 pA. With the
+units of a section on shared diffusion, as fingers are drawn, the leakage falls to 6.6 and
+0.33 pA at 85 C (D 11% low). The incremental division holds within 0.07% in every case, because
+the leakage adds to both currents of a side and does not scale with the signal
+(``make study-splitter``).
+
+The constant part cancels at ``out`` only as far as the two sides match. At code 15 a 10% mismatch
+of 0.33 pA leaves 33 fA, which is 12 mV at ``out``. The cell therefore puts both sides' units on
+shared diffusion, interleaved in one well, and the division bench must judge the incremental
+ratio as well as the absolute one at 85 C.
+
+For the cell
+------------
+
+- The single output unit of section 1 sets the mismatch of D. From the kit's cards a unit of
+  8 um2 varies by 3.85 mV, which is about 10% of its current at gm/Id of 27 /V, so D varies by
+  about 10% a side (1 sigma) at every code. A sigma of 2% needs about 27 times that area in
+  section 1's output, and the division mismatch row (2% in every one of 40 samples, about
+  2.5 sigma) about 170 times, for example more output units in a larger first section. This is
+  left to the splitter schematic, and the row is a stretch row.
+- The servo and discard amplifiers must hold 5 mV with their offsets included.
+- The steering switches must leak far less than the 2.75 pA of code 15 at 85 C.

@@ -44,8 +44,11 @@ packages by name) and then their work:
     make signoff    # builds every GDS, SPICE and LEF into build/ and signs off the block
     make test       # builds the views, then runs the tests, some of which extract test cells and run ngspice
 
-`make build` writes the views (after the same set-up on a fresh machine), and `make clean` removes build/. Study decks in studies/
-have their own targets (`make study-well-forward`), which run ngspice on the kit's models.
+`make build` writes the views (after the same set-up on a fresh machine), and `make clean` removes build/. Studies in studies/
+have their own targets, which run ngspice on the kit's models: `make study-well-forward`, and
+for the splitter `make study-splitter-r2r`, `make study-splitter` and `make study-splitter-headroom`,
+which write the tables under doc/splitter/ that doc/splitter_study.rst discusses.
+`make division-table` writes the splitter's exact division table from its unit counts.
 
 ## Sign-off
 
