@@ -115,6 +115,9 @@ Parallel units with equal drains divide almost exactly. At 0 and 27 C the worst 
 16 codes is 0.14% at every corner and L, and the incremental division (the change of output for
 a change of input between 4.5 and 5.5 nA) is within 0.07% (``make study-splitter``).
 
+- The inversion level was not swept on its own. It varies with L and across the sections, whose
+  units carry 78 pA (section 1) and under 1 pA (sections 2 and 3) at 5 nA in, all in weak
+  inversion at W 1 um.
 - L 4 um doubles the sensitivity to a discard offset (2.3% for 10 mV against 1.1% at L 8 and
   16 um), and L 16 um doubles the area for no gain, so L 8 um is chosen.
 - A margin of 0.094 V (4 UT at 0 C) gives 2.4% for a 10 mV offset, 0.12 V gives 1.1% and 0.15 V
