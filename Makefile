@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD ?= build
 SETUP := $(BUILD)/.setup
 
-.PHONY: all setup build test signoff clean study-well-forward doc-matching division-table \
+.PHONY: all setup build test signoff clean study-well-forward doc-matching division-table division-bench mc \
         study-splitter study-splitter-r2r study-splitter-headroom
 
 all: build
@@ -31,6 +31,16 @@ signoff: build
 # DOCUMENTS
 division-table: $(SETUP)
 	$(PYTHON) -m iguana_ladder.sizing.division iguana_ladder/sizing/division_table.csv
+
+division-bench: $(SETUP)
+	$(PYTHON) -m iguana_ladder.benches benches/division.sp
+
+# MISMATCH
+# Fixed-seed mismatch samples of the division bench at tt, on the schematic until the splitter is drawn.
+SAMPLES ?= 40
+
+mc: build
+	signoff sim signoff/integrator.toml division --schematic --corner tt --samples $(SAMPLES)
 
 doc-matching: build
 	signoff extract signoff/integrator.toml prim_mirror

@@ -174,3 +174,41 @@ For the cell
   left to the splitter schematic, and the row is a stretch row.
 - The servo and discard amplifiers must hold 5 mV with their offsets included.
 - The steering switches must leak far less than the 2.75 pA of code 15 at 85 C.
+
+Schematic
+---------
+
+The splitter's first schematic (``iguana_ladder/blocks/splitter.py``, cell ``splitter``) follows
+this form. Both sides share a resistor string of res_xhigh_po from ``vdd`` to ``iref``, whose
+taps are the planned section sources, and the two-bit thermometer decoders built from
+long-channel gates of L 1 um. Each side has three servo amplifiers on its section gates, three
+amplifiers that hold the discard nodes at their section's output through pfet sinks, and a
+10 nA bleed into every discard node, because a discard node that carries no current floats and
+the operating point then does not converge. The amplifiers are five-transistor stages with an
+nfet pair, biased from ``ibias``.
+
+The division bench (``benches/division.sp``, written by ``make division-bench`` from the exact
+table) holds both output drains at the bottom of the string and prints ``error_pct`` for every
+code, current and side. On the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst error
+     - state
+   * - tt
+     - 0.50%
+     - meets the row
+   * - ss_cold
+     - over 10%, and some points without a converged solution
+     - the amplifiers' outputs cannot fall to the section gates and sink gates at 1.62 V, because
+       an nfet pair's common source sits about 0.45 V below its inputs
+   * - ff_hot
+     - 17%
+     - p+ leakage at 85 C, as in the leakage section above
+
+The figures come from ``signoff sim signoff/integrator.toml division --schematic --corner C
+--samples 0`` for each corner C. The amplifiers need an output stage that reaches the gates at
+ss_cold before the splitter is drawn. Every operating point of this schematic needs about 1,000
+solver iterations, so one run of the bench takes about a minute at tt.

@@ -1,17 +1,18 @@
 import argparse
 from pathlib import Path
 
-from .cells import standalone_cells
+from .cells import blocks, standalone_cells
 
 
 def build(out: Path, names: list[str] | None = None) -> list[str]:
-    cells = standalone_cells()
+    cells = standalone_cells() | blocks()
     chosen = names or list(cells)
     for name in chosen:
         cell = cells[name]
-        drawing = cell.draw().moved_to_origin()
-        drawing.write_gds(out / "gds" / f"{name}.gds")
-        drawing.write_lef(out / "lef" / f"{name}.lef")
+        if hasattr(cell, "draw"):
+            drawing = cell.draw().moved_to_origin()
+            drawing.write_gds(out / "gds" / f"{name}.gds")
+            drawing.write_lef(out / "lef" / f"{name}.lef")
         spice = out / "spice" / f"{name}.spice"
         spice.parent.mkdir(parents=True, exist_ok=True)
         spice.write_text(cell.spice())

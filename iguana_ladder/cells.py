@@ -1,3 +1,4 @@
+from .blocks.splitter import SplitterCell
 from .primitives.bulk_pair import BulkPair
 from .primitives.guard import GuardPair
 from .primitives.ladder import LadderArray
@@ -27,4 +28,10 @@ def standalone_cells() -> dict:
         MimArray("prim_mim", rows=4, columns=4, w=20.0, l=20.0),
         MimArray("prim_mim_dummy", rows=2, columns=2, w=20.0, l=20.0, dummy_ring=True),
     ]
+    return {cell.name: cell for cell in cells}
+
+
+def blocks() -> dict:
+    """Blocks of the integrator; those without a layout yet write only their schematic."""
+    cells = [SplitterCell()]
     return {cell.name: cell for cell in cells}

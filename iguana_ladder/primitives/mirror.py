@@ -47,8 +47,22 @@ def merge_wells(d: Drawing, layout: RowsLayout) -> None:
         d.rect("nwell", box)
 
 
+class MirrorLayout:
+    """Drawing of a mirror's rows: one well over them for pfets, tracks and pins, and the optional ring."""
+
+    def draw(self) -> Drawing:
+        d = Drawing(self.name)
+        layout = self.rows_drawn(d)
+        if is_pmos(self.device):
+            merge_wells(d, layout)
+        route(d, layout, [p for p in self.ports if p != "VSS"])
+        if self.guard:
+            substrate_ring(d, self.name, self.margin)
+        return d
+
+
 @dataclass(frozen=True)
-class Mirror:
+class Mirror(MirrorLayout):
     """A ratioed mirror: input and output units interdigitated in one row, a dummy at each end.
 
     The input units are diode-connected, and the ratio is the unit count.
@@ -97,19 +111,9 @@ class Mirror:
         rows = [((Tap("B"), island, Tap("B")), self.l) for island in self.islands()]
         return draw_rows(d, rows, self.device, self.w)
 
-    def draw(self) -> Drawing:
-        d = Drawing(self.name)
-        layout = self.rows_drawn(d)
-        if is_pmos(self.device):
-            merge_wells(d, layout)
-        route(d, layout, [p for p in self.ports if p != "VSS"])
-        if self.guard:
-            substrate_ring(d, self.name, self.margin)
-        return d
-
 
 @dataclass(frozen=True)
-class CascodeMirror:
+class CascodeMirror(MirrorLayout):
     """A mirror row under a row of cascodes.
 
     The mirror's gates sit on X, the input's lower drain, and the cascodes' gates on
@@ -171,13 +175,3 @@ class CascodeMirror:
 
     def rows_drawn(self, d: Drawing) -> RowsLayout:
         return draw_rows(d, self.rows(), self.device, self.w)
-
-    def draw(self) -> Drawing:
-        d = Drawing(self.name)
-        layout = self.rows_drawn(d)
-        if is_pmos(self.device):
-            merge_wells(d, layout)
-        route(d, layout, [p for p in self.ports if p != "VSS"])
-        if self.guard:
-            substrate_ring(d, self.name, self.margin)
-        return d

@@ -1,0 +1,147 @@
+from dataclasses import dataclass
+
+from ..primitives.mos import device_line
+from ..sizing.division import SPLITTER, Splitter
+
+UNIT = "pfet_01v8_lvt"
+STRIP = 0.28  # um, shared diffusion between two gates
+END = 0.285  # um, diffusion past a gate that holds a contact
+SWITCH = (0.42, 1.0)  # um, W and L of a steering switch
+SHEET = 2000.0  # ohm/sq of res_xhigh_po, before the kit's width correction
+RESISTOR_W = 0.35  # um
+RESISTOR_WEFF = 0.271  # um, the kit's effective width at 0.35 um
+
+
+def resistor_length(ohms: float) -> float:
+    """Drawn length of a res_xhigh_po of W 0.35 um for a body resistance, from the kit's equation."""
+    return round(ohms * RESISTOR_WEFF / SHEET + 0.0592, 2)
+
+
+def amplifier() -> str:
+    """A five-transistor amplifier: nfet pair, pfet mirror load, tail from the bias line.
+
+    The output follows inp and falls as inn rises.
+    """
+    return "\n".join([
+        ".subckt splitter_amp inp inn out vdd vss nbias",
+        device_line("PAIRP", "x", "inp", "tail", "vss", "nfet_01v8_lvt", 4, 8),
+        device_line("PAIRN", "out", "inn", "tail", "vss", "nfet_01v8_lvt", 4, 8),
+        device_line("LOADD", "x", "x", "vdd", "vdd", "pfet_01v8_lvt", 2, 8),
+        device_line("LOADO", "out", "x", "vdd", "vdd", "pfet_01v8_lvt", 2, 8),
+        device_line("TAIL", "tail", "nbias", "vss", "vss", "nfet_01v8_lvt", 2, 8),
+        ".ends splitter_amp",
+    ])
+
+
+def logic() -> str:
+    """Long-channel gates of minimum width, which leak little at ff_hot."""
+    w, l = 0.42, 1.0
+
+    def n(name, d, g, s):
+        return device_line(name, d, g, s, "vss", "nfet_01v8_lvt", w, l)
+
+    def p(name, d, g, s):
+        return device_line(name, d, g, s, "vdd", "pfet_01v8_lvt", w, l)
+
+    return "\n".join([
+        ".subckt splitter_inv a y vdd vss", p("P", "y", "a", "vdd"), n("N", "y", "a", "vss"), ".ends splitter_inv",
+        ".subckt splitter_nor2 a b y vdd vss", p("PA", "m", "a", "vdd"), p("PB", "y", "b", "m"),
+        n("NA", "y", "a", "vss"), n("NB", "y", "b", "vss"), ".ends splitter_nor2",
+        ".subckt splitter_nand2 a b y vdd vss", p("PA", "y", "a", "vdd"), p("PB", "y", "b", "vdd"),
+        n("NA", "y", "a", "m"), n("NB", "m", "b", "vss"), ".ends splitter_nand2",
+    ])
+
+
+def decoder(low: str, high: str, prefix: str) -> list[str]:
+    """Two code bits to a thermometer code: t1 = low or high, t2 = high, t3 = low and high, with complements."""
+    t = prefix
+    return [
+        f"X{t}NOR {low} {high} {t}1b vdd vss splitter_nor2", f"X{t}I1 {t}1b {t}1 vdd vss splitter_inv",
+        f"X{t}I2A {high} {t}2b vdd vss splitter_inv", f"X{t}I2B {t}2b {t}2 vdd vss splitter_inv",
+        f"X{t}NAND {low} {high} {t}3b vdd vss splitter_nand2", f"X{t}I3 {t}3b {t}3 vdd vss splitter_inv",
+    ]
+
+
+@dataclass(frozen=True)
+class SplitterCell:
+    """Both sides of the current splitter, their code decoding, regulation and bias.
+
+    Each side runs from its input node through three sections to its output drain. The
+    section sources are servoed to taps of a resistor string from vdd, and every discard
+    node is held at its section's output by an amplifier that drives a pfet sink.
+    """
+
+    name: str = "splitter"
+    splitter: Splitter = SPLITTER
+    w: float = 1.0  # um, unit
+    l: float = 8.0
+    feed: float = 0.15  # V, vdd to the first section's source
+    margin: float = 0.12  # V, across each section
+    reference: float = 20e-9  # A, drawn through the string from vdd to iref
+
+    ports = ("vdd", "vss", "sa", "sb", "oa", "ob", "code0", "code1", "code2", "code3", "ibias", "iref")
+
+    def string(self) -> list[tuple[str, str, float]]:
+        """Resistors from vdd to the section taps r1 to r3 and to iref, the last output's potential."""
+        taps = ["vdd", "r1", "r2", "r3", "iref"]
+        drops = [self.feed] + [self.margin] * 3
+        return [(taps[k], taps[k + 1], drops[k] / self.reference) for k in range(4)]
+
+    def side(self) -> str:
+        first, (second, third) = self.splitter.fixed, self.splitter.steered
+        lines = [".subckt splitter_side s o t1 t1b t2 t2b t3 t3b u1 u1b u2 u2b u3 u3b r1 r2 r3 vdd vss nbias pbias"]
+
+        # Units share their diffusion strips, so each source and drain is half a strip.
+        # Without the geometry the model leaks far more from a bare junction than from a drawn one.
+        area, perimeter = self.w * STRIP / 2, self.w + STRIP
+        junction = f" ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
+        area, perimeter = SWITCH[0] * END, 2 * (SWITCH[0] + END)
+        alone = f" ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
+
+        def unit(name, drain, gate, source):
+            return device_line(name, drain, gate, source, "vdd", UNIT, self.w, self.l) + junction
+
+        # section 1
+        lines += [unit(f"S1O{k}", "n1", "g1", "s") for k in range(first.output)]
+        lines += [unit(f"S1D{k}", "dis1", "g1", "s") for k in range(first.discard)]
+
+        # steered sections, a pair of switches on every group's drain
+        for index, section, source, gate, output, discard, steps in (
+            (2, second, "n1", "g2", "n2", "dis2", ("t1", "t2", "t3")),
+            (3, third, "n2", "g3", "o", "dis3", ("u1", "u2", "u3")),
+        ):
+            lines += [unit(f"S{index}F{k}", output, gate, source) for k in range(section.fixed)]
+            for g, count in enumerate(section.groups):
+                drain = f"d{index}_{g}"
+                lines += [unit(f"S{index}G{g}U{k}", drain, gate, source) for k in range(count)]
+                lines += [device_line(f"SW{index}O{g}", output, steps[g], drain, "vdd", UNIT, *SWITCH) + alone,
+                          device_line(f"SW{index}D{g}", discard, f"{steps[g]}b", drain, "vdd", UNIT, *SWITCH) + alone]
+
+        # servo of each section's source, and regulation of each discard node
+        lines += ["XSERVO1 r1 s g1 vdd vss nbias splitter_amp",
+                  "XSERVO2 r2 n1 g2 vdd vss nbias splitter_amp",
+                  "XSERVO3 r3 n2 g3 vdd vss nbias splitter_amp"]
+        # A pfet sink keeps its gate near the discard node, inside the amplifier's output range,
+        # where an nfet sink would need a gate below the amplifier's common source.
+        # A bleed from the bias keeps current in every discard node, which would otherwise float
+        # while its section steers nothing to the discard.
+        for k, output, size in ((1, "n1", (1, 1)), (2, "n2", (1, 1)), (3, "o", (1, 1))):
+            lines += [f"XHOLD{k} {output} dis{k} k{k} vdd vss nbias splitter_amp",
+                      device_line(f"SINK{k}", "vss", f"k{k}", f"dis{k}", "vdd", UNIT, *size),
+                      device_line(f"BLEED{k}", f"dis{k}", "pbias", "vdd", "vdd", UNIT, 2, 8)]
+        lines.append(".ends splitter_side")
+        return "\n".join(lines)
+
+    def spice(self) -> str:
+        top = [f".subckt {self.name} {' '.join(self.ports)}",
+               device_line("BIAS", "ibias", "ibias", "vss", "vss", "nfet_01v8_lvt", 2, 8),
+               device_line("TURN", "pbias", "ibias", "vss", "vss", "nfet_01v8_lvt", 2, 8),
+               device_line("PBIAS", "pbias", "pbias", "vdd", "vdd", UNIT, 2, 8)]
+        for k, (a, b, ohms) in enumerate(self.string()):
+            top.append(f"XR{k} {a} {b} vss sky130_fd_pr__res_xhigh_po w={RESISTOR_W:g} l={resistor_length(ohms):g}")
+        top += decoder("code0", "code1", "t") + decoder("code2", "code3", "u")
+        codes = "t1 t1b t2 t2b t3 t3b u1 u1b u2 u2b u3 u3b"
+        top += [f"XA sa oa {codes} r1 r2 r3 vdd vss ibias pbias splitter_side",
+                f"XB sb ob {codes} r1 r2 r3 vdd vss ibias pbias splitter_side",
+                f".ends {self.name}"]
+        return "\n".join([amplifier(), logic(), self.side(), *top]) + "\n"

@@ -1,0 +1,90 @@
+import re
+from fractions import Fraction
+from pathlib import Path
+
+import pytest
+
+from iguana_ladder import spice
+from iguana_ladder.benches import CURRENTS, TABLE, TableError, division_deck, error_expression, read_table
+from iguana_ladder.blocks.splitter import SplitterCell, resistor_length
+from iguana_ladder.sizing.division import SPLITTER
+
+DECK = Path(__file__).resolve().parents[1] / "benches" / "division.sp"
+
+
+# DIVISION TABLE
+
+def test_table_is_the_sizing_codes():
+    assert read_table() == SPLITTER.table()
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(TableError, match="does not exist"):
+        read_table(tmp_path / "nokit.csv")
+
+
+@pytest.mark.parametrize("old, new", [
+    (r"^5,1360/7,", "5,1360/x,"),
+    (r"^5,1360/7,.*\n", ""),
+    (r"^(5,1360/7,.*\n)", r"\1\1"),
+    (r"^5,1360/7,", "5,1/2,"),
+    (r"^5,1360/7,", "5,1360/0,"),
+])
+def test_garbled_table_fails(tmp_path, old, new):
+    garbled = re.sub(old, new, TABLE.read_text(), count=1, flags=re.M)
+    assert garbled != TABLE.read_text()
+    path = tmp_path / "table.csv"
+    path.write_text(garbled)
+    with pytest.raises(TableError):
+        read_table(path)
+
+
+# BENCH
+
+def test_committed_bench_is_the_generated_one():
+    assert DECK.read_text() == division_deck()
+
+
+def test_bench_prints_every_code_current_and_side():
+    deck = division_deck()
+    assert deck.count("echo error_pct = $&error") == 16 * len(CURRENTS) * 2
+    assert deck.count("\nop\n") == 16 * len(CURRENTS)
+    assert "1360/7" not in deck and f"{float(Fraction(1360, 7)):.9g}" in deck
+
+
+@pytest.mark.parametrize("scale, expected", [(1.02, 1.960784), (1 / 1.0195, 1.95), (1.0205, 2.008820),
+                                             (1 / 1.0205, 2.05)])
+def test_error_figure_by_hand(tmp_path, scale, expected):
+    # code 5 divides by 1360/7; the output source carries the ideal output current times scale
+    current, ideal = 5e-9, Fraction(1360, 7)
+    output = current / float(ideal) * scale
+    deck = "\n".join([
+        "* error figure of the division bench",
+        f"IOUT 0 n {output:.12e}", "VOA n 0 0",
+        ".control", "op", f"let error = {error_expression(current, 'A', ideal)}", "echo error_pct = $&error",
+        ".endc", ".end", ""])
+    found = spice.one(spice.run(deck, tmp_path), "error_pct")
+    assert found == pytest.approx(expected, abs=1e-4)
+    assert (found > 2) == (expected > 2)
+
+
+# SPLITTER SCHEMATIC
+
+def test_splitter_units_and_switches():
+    spice_text = SplitterCell().spice()
+    side = spice_text.split(".subckt splitter_side")[1].split(".ends splitter_side")[0]
+    units = [line for line in side.splitlines() if line.startswith("XS") and "W=1 L=8" in line]
+    assert len(units) == 64 + 125 + 102
+    switches = [line.split() for line in side.splitlines() if line.startswith("XSW")]
+    assert len(switches) == 12
+    # group g of a section leaves the output at step g + 1: its output switch takes t(g+1)
+    assert [s[2] for s in switches if s[0].startswith("XSW2O")] == ["t1", "t2", "t3"]
+    assert [s[2] for s in switches if s[0].startswith("XSW3D")] == ["u1b", "u2b", "u3b"]
+    assert " m=" not in spice_text.lower()
+
+
+def test_reference_string_by_hand():
+    # 0.12 V at 20 nA is 6 Mohm; 6e6 x 0.271 um / 2000 ohm/sq + 0.0592 um
+    assert resistor_length(6e6) == pytest.approx(813.06, abs=0.01)
+    drops = [ohms * SplitterCell().reference for _, _, ohms in SplitterCell().string()]
+    assert drops == pytest.approx([0.15, 0.12, 0.12, 0.12])
