@@ -181,34 +181,51 @@ Schematic
 The splitter's first schematic (``iguana_ladder/blocks/splitter.py``, cell ``splitter``) follows
 this form. Both sides share a resistor string of res_xhigh_po from ``vdd`` to ``iref``, whose
 taps are the planned section sources, and the two-bit thermometer decoders built from
-long-channel gates of L 1 um. Each side has three servo amplifiers on its section gates, three
-amplifiers that hold the discard nodes at their section's output through pfet sinks, and a
-10 nA bleed into every discard node, because a discard node that carries no current floats and
-the operating point then does not converge. The amplifiers are five-transistor stages with an
-nfet pair, biased from ``ibias``.
+long-channel gates of L 1 um. Each side has three servo amplifiers on its section gates and
+three amplifiers that hold the discard nodes at their section's output through pfet sinks. The
+amplifiers are five-transistor stages with an nfet pair, biased from ``ibias``.
+
+- A 10 nA bleed flows into every discard node, because a discard node that carries no current
+  floats, and the operating point then does not converge.
+- The sinks are W 20 um and L 0.5 um. Narrower sinks need their gates below the lowest output
+  of the amplifiers (about 0.87 V, the pair's common source) at ss_cold, and the discards then
+  sat 20 mV off.
+- Every unit and switch carries its junction geometry. Without it the model leaks about 10 fA
+  from each bare junction at 27 C, and the division read 6% off.
 
 The division bench (``benches/division.sp``, written by ``make division-bench`` from the exact
 table) holds both output drains at the bottom of the string and prints ``error_pct`` for every
-code, current and side. On the schematic:
+code, current and side. An operating point whose error exceeds 50% is solved again along other
+gmin steps before it is printed, because the solver sometimes settles on a false point without a
+warning. On the schematic:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - worst error
-     - state
+     - worst error over 16 codes, 3 currents and both sides
    * - tt
-     - 0.50%
-     - meets the row
+     - 0.24%
    * - ss_cold
-     - over 10%, and some points without a converged solution
-     - the amplifiers' outputs cannot fall to the section gates and sink gates at 1.62 V, because
-       an nfet pair's common source sits about 0.45 V below its inputs
+     - 0.25%
    * - ff_hot
-     - 17%
-     - p+ leakage at 85 C, as in the leakage section above
+     - 16.7%, from p+ leakage at 85 C (see the leakage section)
 
 The figures come from ``signoff sim signoff/integrator.toml division --schematic --corner C
---samples 0`` for each corner C. The amplifiers need an output stage that reaches the gates at
-ss_cold before the splitter is drawn. Every operating point of this schematic needs about 1,000
-solver iterations, so one run of the bench takes about a minute at tt.
+--samples 0`` for each corner C, and CI's ``signoff run`` prints them again. Every operating
+point needs about 1,000 solver iterations, so one run of the bench takes about a minute at tt.
+
+Mismatch
+--------
+
+CI's ``signoff run`` runs the bench over 40 fixed-seed mismatch samples at tt (the division
+mismatch row), and ``make mc SAMPLES=N`` runs N of them. The 40 samples read:
+
+- 3,840 errors (16 codes, 3 currents, 2 sides, 40 samples), 21% of them within 2%
+- a median error of 5.8% and a worst of 29.0% (sample 39)
+- at code 0, side A and 5 nA, an rms error of 8.3%, against about 10% from the cards at gm/Id of
+  27 /V (section 1's single output unit)
+
+These figures were read from the logs of one local ``signoff run`` with the bench's retry
+threshold at 20%. The threshold now stands at 50%, so that mismatch alone never triggers a
+second solve, and the figures were not run again.

@@ -7,6 +7,9 @@ CODES = 16
 CURRENTS = (4.5e-9, 5e-9, 5.5e-9)  # A into each side
 BIAS = 10e-9  # A into ibias
 REFERENCE = 20e-9  # A drawn from iref
+GMIN_STEPS = 10
+RETRY_STEPS = (20, 5)  # gmin steps of the second and third tries
+RETRY_ABOVE = 50  # %, an error this large is solved again before it is printed; mismatch alone stays under it
 
 
 class TableError(ValueError):
@@ -69,7 +72,7 @@ def division_deck(table: list[Fraction] | None = None) -> str:
         "",
         "* The solver starts from gmin stepping, because direct iteration takes thousands of steps",
         "* on the regulation loops.",
-        ".option gmin=1e-17 abstol=1e-17 reltol=1e-4 noopiter gminsteps=10",
+        f".option gmin=1e-17 abstol=1e-17 reltol=1e-4 noopiter gminsteps={GMIN_STEPS}",
         ".control",
     ]
     for current in CURRENTS:
@@ -77,6 +80,14 @@ def division_deck(table: list[Fraction] | None = None) -> str:
         for code, ideal in enumerate(table):
             lines += [f"alter VSEL{bit} dc={(code >> bit) & 1}" for bit in range(4)]
             lines += ["op"]
+
+            # A solution far off on either side is solved again along other gmin steps, because
+            # the solver sometimes settles on a false point without a warning. A true error stays.
+            for steps in RETRY_STEPS:
+                for side in "AB":
+                    lines += [f"let error = {error_expression(current, side, ideal)}",
+                              f"if error > {RETRY_ABOVE:g}", f"  option gminsteps={steps}", "  op",
+                              f"  option gminsteps={GMIN_STEPS}", "end"]
             for side in "AB":
                 lines += [f"let error = {error_expression(current, side, ideal)}", "echo error_pct = $&error"]
     lines += [".endc", ".end", ""]

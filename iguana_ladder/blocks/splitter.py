@@ -7,6 +7,10 @@ UNIT = "pfet_01v8_lvt"
 STRIP = 0.28  # um, shared diffusion between two gates
 END = 0.285  # um, diffusion past a gate that holds a contact
 SWITCH = (0.42, 1.0)  # um, W and L of a steering switch
+
+# A wide, short sink needs little gate drive, so its gate stays above the amplifier's lowest
+# output (its pair's common source) at ss_cold.
+SINK = (20.0, 0.5)  # um, W and L
 SHEET = 2000.0  # ohm/sq of res_xhigh_po, before the kit's width correction
 RESISTOR_W = 0.35  # um
 RESISTOR_WEFF = 0.271  # um, the kit's effective width at 0.35 um
@@ -125,7 +129,7 @@ class SplitterCell:
         # where an nfet sink would need a gate below the amplifier's common source.
         # A bleed from the bias keeps current in every discard node, which would otherwise float
         # while its section steers nothing to the discard.
-        for k, output, size in ((1, "n1", (1, 1)), (2, "n2", (1, 1)), (3, "o", (1, 1))):
+        for k, output, size in ((1, "n1", SINK), (2, "n2", SINK), (3, "o", SINK)):
             lines += [f"XHOLD{k} {output} dis{k} k{k} vdd vss nbias splitter_amp",
                       device_line(f"SINK{k}", "vss", f"k{k}", f"dis{k}", "vdd", UNIT, *size),
                       device_line(f"BLEED{k}", f"dis{k}", "pbias", "vdd", "vdd", UNIT, 2, 8)]

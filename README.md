@@ -12,8 +12,10 @@ with typed fields that writes its SPICE subcircuit, its GDS (through `klayout.db
 
 ## Status
 
-Every primitive of the plan is built and signed off stand-alone. Everything else of the
-specification is listed in `signoff/pending`, which CI prints on every run.
+Every primitive of the plan is built and signed off stand-alone. The splitter has a schematic,
+which CI's sign-off holds to the division rows through `benches/division.sp` until its layout
+exists. Everything else of the specification is listed in `signoff/pending`, which CI prints on
+every run.
 
 | primitive | module | test cell | what it is |
 | --- | --- | --- | --- |
