@@ -213,3 +213,71 @@ Case 2. One ``vctrl`` line for the tail and the pair's gates forward-biases the 
    must take a separate bias that follows the input common mode. The source-to-well voltage is then
    budgeted at 1.98 V and 85 C, including the follower's shift. The pending rows are
    ``unbuilt:cell:ota`` and ``unbuilt:cell:gm_bias``.
+
+Review of the splitter's bias change
+------------------------------------
+
+The splitter study replaced the plan's replica gate biases by servoed gates, a resistor string
+for the section potentials, regulated discards with pfet sinks and bleeds. One fresh reviewer
+saw only the specification, the plan and that change, and ran its own decks on the kit's models.
+All findings are open under ``unbuilt:cell:splitter`` and the rows named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 44 10 42
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, and the run that tests it
+   * - B1
+     - The three discard loops have no dominant pole. With 0.1 pF of wiring a node, code 15 at tt
+       rings in a limit cycle at 365 kHz, 110 to 220 mV on the discard nodes.
+     - critical
+     - About 1 pF on each sink gate. A transient on the extracted splitter at three corners that
+       steps one bleed and fails on lasting ringing.
+   * - B2
+     - Section 1's single output unit varies D by about 10% a side, so the sides differ by about
+       14% (1 sigma), which is about 140 mV at ``out``.
+     - critical
+     - An offset trim at one side's input, or a restated budget. Fixed-seed mismatch samples of
+       ``leakage.offset_abs_mv`` (``unbuilt:bench:leakage``).
+   * - B3
+     - At ss_cold with high passives the string drops 0.576 V, so the last drain sits at 1.044 V and
+       ``out`` tops out near 0.94 V.
+     - major
+     - Tap steps that track UT (B4). The ``zout`` bench and an operating point at ss_cold with
+       ``inp`` at 1.0 V.
+   * - B4
+     - Fixed 0.12 V steps are 3.6 UT at tt 85 C and 3.05 UT in section 2 at ff_hot, where 10 mV of
+       discard offset costs 0.8%. The amplifiers' offset is estimated at 5 mV (1 sigma).
+     - major
+     - A string current of k UT / R sized for 4 UT at 100 C. The division bench at 85 C with 20 mV
+       forced on each discard.
+   * - B5
+     - The gate servos of sections 2 and 3 peak by 7 to 11 dB at ss_cold, code 15, with 0.3 to 1 pF
+       on the source node.
+     - major
+     - A lower servo tail current or a compensating zero. An AC loop-gain run of each servo on the
+       extracted netlist.
+   * - B6
+     - At ff_hot with low passives section 2's gate must sit at vdd - 0.062 V, past the amplifier's
+       swing, and the source ends 7.6 mV off its tap.
+     - minor
+     - Lower taps or a wider output swing. An operating point at ff_hot printing each source's
+       distance from its tap.
+   * - B7
+     - The plan's output stage holds the last drain at the last discard's potential, while the
+       change holds that discard at the output, so nothing sets the level. ``iref`` is a new port.
+     - minor
+     - Reference both to the fourth tap, as ``benches/division.sp`` already does, and add ``iref``
+       to the integrator's ports (``unbuilt:cell:outstage``).
+   * - B8
+     - gmin of 1e-15 moves D by 0.2 to 0.4% against 1e-18.
+     - minor
+     - The project's decks already run at 1e-17. The splitter study states the tenfold check.
+
+The reviewer also found no stuck state at start-up (20 to 25 ms to settle at code 15), about
+200 nA of added supply, and a res_xhigh_po tc1 of about -1.47e-3 per C in the kit's model, not the
+-2.5e-3 that the plan uses for R_comp. The reviewer could not reproduce 17% at ff_hot and read
+5.4% at 85 C and 17% at 100 C. The two runs' junction geometry was not compared.
