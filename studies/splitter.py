@@ -10,10 +10,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from iguana_ladder import spice  # noqa: E402
+from iguana_ladder.primitives.mos import junctions  # noqa: E402
 from iguana_ladder.sizing.division import SPLITTER, SteeredSection  # noqa: E402
 
 DEVICE = "sky130_fd_pr__pfet_01v8_lvt"
-END = 0.285  # um, diffusion past the gate that holds a contact
 BOLTZMANN_OVER_Q = 8.617333e-5  # V/K
 CODES = range(16)
 
@@ -41,18 +41,11 @@ class Design:
     feed: float = 0.15  # V, left to the feeding mirror under vdd
     shared: bool = False  # units share their diffusion strips, as fingers do
 
-    def junction(self) -> tuple[float, float]:
-        """Area and perimeter of one source or drain, the gate edge included."""
-        if self.shared:
-            strip = 0.28  # um, between two gates
-            return self.w * strip / 2, self.w + strip
-        return self.w * END, 2 * (self.w + END)
 
 
 def unit(name: str, drain: str, gate: str, source: str, design: Design) -> str:
-    area, perimeter = design.junction()
-    return (f"X{name} {drain} {gate} {source} vdd {DEVICE} w={design.w:g} l={design.l:g} "
-            f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
+    line = f"X{name} {drain} {gate} {source} vdd {DEVICE} w={design.w:g} l={design.l:g}"
+    return line + junctions(design.w, design.shared)
 
 
 def steered(index: int, section: SteeredSection, source: str, gate: str, output: str,

@@ -1,11 +1,9 @@
 from dataclasses import dataclass
 
-from ..primitives.mos import device_line
+from ..primitives.mos import device_line, junctions
 from ..sizing.division import SPLITTER, Splitter
 
 UNIT = "pfet_01v8_lvt"
-STRIP = 0.28  # um, shared diffusion between two gates
-END = 0.285  # um, diffusion past a gate that holds a contact
 SWITCH = (0.42, 1.0)  # um, W and L of a steering switch
 
 # A wide, short sink needs little gate drive, so its gate stays above the amplifier's lowest
@@ -95,12 +93,8 @@ class SplitterCell:
         first, (second, third) = self.splitter.fixed, self.splitter.steered
         lines = [".subckt splitter_side s o t1 t1b t2 t2b t3 t3b u1 u1b u2 u2b u3 u3b r1 r2 r3 vdd vss nbias pbias"]
 
-        # Units share their diffusion strips, so each source and drain is half a strip.
         # Without the geometry the model leaks far more from a bare junction than from a drawn one.
-        area, perimeter = self.w * STRIP / 2, self.w + STRIP
-        junction = f" ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
-        area, perimeter = SWITCH[0] * END, 2 * (SWITCH[0] + END)
-        alone = f" ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
+        junction, alone = junctions(self.w, shared=True), junctions(SWITCH[0], shared=False)
 
         def unit(name, drain, gate, source):
             return device_line(name, drain, gate, source, "vdd", UNIT, self.w, self.l) + junction

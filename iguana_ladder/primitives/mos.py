@@ -32,6 +32,19 @@ def device_line(name: str, drain: str, gate: str, source: str, bulk: str,
     return f"X{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{device} W={w:g} L={l:g}"
 
 
+def junctions(w: float, shared: bool) -> str:
+    """Area and perimeter of a device's source and drain, as SPICE parameters.
+
+    A shared strip lies between two gates, so each side owns half of it; an end strip holds
+    a contact past a single gate.
+    """
+    if shared:
+        area, perimeter = w * inner_strip() / 2, w + inner_strip()
+    else:
+        area, perimeter = w * diff_contact_end(), 2 * (w + diff_contact_end())
+    return f" ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
+
+
 @dataclass(frozen=True)
 class MosFinger:
     """Fingers of one device on shared diffusion, gates contacted on top, a tap at each end."""
