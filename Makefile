@@ -3,7 +3,7 @@ BUILD ?= build
 SETUP := $(BUILD)/.setup
 
 .PHONY: all setup build test signoff clean study-well-forward doc-matching division-table division-bench mc \
-        study-splitter study-splitter-r2r study-splitter-headroom
+        study-splitter study-splitter-r2r study-splitter-headroom study-splitter-ptat study-splitter-loops
 
 all: build
 
@@ -80,3 +80,9 @@ study-splitter-r2r: $(SETUP)
 
 study-splitter-headroom: $(SETUP)
 	$(PYTHON) studies/splitter_headroom.py --out doc/splitter/headroom.rst --work $(BUILD)/studies/headroom
+
+study-splitter-ptat: $(SETUP)
+	$(PYTHON) studies/splitter_ptat.py --out doc/splitter/ptat.rst --work $(BUILD)/studies/ptat --jobs $(STUDY_JOBS)
+
+study-splitter-loops: $(SETUP)
+	$(PYTHON) studies/splitter_loops.py --out doc/splitter/loops.rst --work $(BUILD)/studies/loops --jobs $(STUDY_JOBS)

@@ -281,3 +281,53 @@ The reviewer also found no stuck state at start-up (20 to 25 ms to settle at cod
 200 nA of added supply, and a res_xhigh_po tc1 of about -1.47e-3 per C in the kit's model, not the
 -2.5e-3 that the plan uses for R_comp. The reviewer could not reproduce 17% at ff_hot and read
 5.4% at 85 C and 17% at 100 C. The two runs' junction geometry was not compared.
+
+Mending the bias review
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The splitter cell was reworked against B1 to B7. The figures come from ``make
+study-splitter-loops`` (doc/splitter/loops.rst), ``make study-splitter-ptat``
+(doc/splitter/ptat.rst) and the division bench through ``signoff sim`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 44
+
+   * - #
+     - Change
+     - Result
+   * - B1
+     - An nfet gate capacitor (W 8 um, L 16 um) on each sink gate makes it the discard loop's
+       dominant pole.
+     - Every discard loop keeps 77 degrees or more with 1 pF added on its nodes, and 81 degrees or
+       more with 0.1 pF, at the three corners and codes 0 and 15. No transient was run.
+   * - B2
+     - Not mended in the splitter. Section 1's single output unit stays, and the correction moves
+       to the OTA's output mirrors, which feed the two splitter inputs and can trim one side.
+     - Open under ``unbuilt:cell:ota``.
+   * - B3, B4
+     - The string current comes from a PTAT generator whose R0 is made of the string's own
+       resistor pieces, so every drop is a multiple of UT: 6.9 UT to ``r1`` and 4.6 UT a section.
+     - ``r4`` sits at 1.127 V at ss_cold, 1.265 V at tt and 1.347 V at ff_hot. I R0 / UT stays
+       within 2.8% over the corners from 0 to 100 C.
+   * - B5
+     - A symmetrical servo amplifier whose output mirrors divide by 40, and an nfet gate capacitor
+       (W 20 um, L 20 um) on the gates of sections 2 and 3.
+     - The least phase margin is 48 degrees and the peaking 1.7 dB with 1 pF on every node
+       (section 3, ff_hot, code 15), against 18 degrees and 10.2 dB before.
+   * - B6
+     - The feed grows to 6.9 UT, so the taps sit lower when hot.
+     - Section 2's gate sits 233 mV under ``vdd`` at ff_hot, inside the servo amplifier's range.
+   * - B7
+     - The last discards are held at ``r4``, which is a port, and the bench holds both output drains
+       there. ``iref`` is gone.
+     - The output stage must hold ``oa`` and ``ob`` at ``r4`` (``unbuilt:cell:outstage``).
+   * - B8
+     - No change.
+     - The decks run at 1e-17.
+
+The reviewer's tc1 of res_xhigh_po (about -1.47e-3 per C) is the kit's model card, but ngspice
+drops it, because the card's body resistance is a behavioural expression. The simulated
+resistance does not move from 0 to 100 C. The string's drops do not depend on it, but the
+temperature bench of the integrator will, through R_comp.
+

@@ -3,7 +3,7 @@ Splitter study
 
 Each side of the integrator divides its nA current by D(code) in three stacked sections of
 parallel pfet_01v8_lvt units. We chose this form on the kit's models, on the schematic, before
-the splitter cell is drawn. The tables below come from three Make targets, each of which writes
+the splitter cell is drawn. The tables below come from five Make targets, each of which writes
 one generated file under doc/splitter/:
 
 - ``make study-splitter-r2r`` (doc/splitter/r2r.rst): the R-2R forms, finding 13 and a fold
@@ -11,9 +11,16 @@ one generated file under doc/splitter/:
   temperature, drain offset, input current and margin
 - ``make study-splitter-headroom`` (doc/splitter/headroom.rst): both sides on transistors from
   ``vdd`` into ``out``
+- ``make study-splitter-ptat`` (doc/splitter/ptat.rst): the generator of the string current
+- ``make study-splitter-loops`` (doc/splitter/loops.rst): loop gain and levels of the cell
 
 Every deck runs with ``gmin=1e-17`` and ``abstol=1e-17``. A run at ``1e-18`` moved no output
 current by more than 0.005% (``make study-splitter``, first line of its table file).
+
+The project's decks now run in ngspice's HSPICE mode, as sign-off runs them, because the solver
+takes another path to the operating point in that mode. The tables of the first three targets
+were made before that change and were not run again. The last two and the division bench were
+run in HSPICE mode.
 
 Chosen form
 -----------
@@ -178,26 +185,82 @@ For the cell
 Schematic
 ---------
 
-The splitter's first schematic (``iguana_ladder/blocks/splitter.py``, cell ``splitter``) follows
-this form. Both sides share a resistor string of res_xhigh_po from ``vdd`` to ``iref``, whose
-taps are the planned section sources, and the two-bit thermometer decoders built from
-long-channel gates of L 1 um. Each side has three servo amplifiers on its section gates and
-three amplifiers that hold the discard nodes at their section's output through pfet sinks. The
-amplifiers are five-transistor stages with an nfet pair, biased from ``ibias``.
+The splitter schematic (``iguana_ladder/blocks/splitter.py``, cell ``splitter``) follows this
+form. Its biasing was reworked after the review of the first schematic (findings B1 to B8 in
+doc/design_review.rst), and the second review of that rework is recorded there too.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - ``vdd``, ``vss``
+     - supply
+   * - ``sa``, ``sb``
+     - inputs of sides A and B, about 5 nA each from the OTA's output mirrors
+   * - ``oa``, ``ob``
+     - output drains, which the output stage must hold at ``r4``
+   * - ``code0`` to ``code3``
+     - code, 1.8 V CMOS
+   * - ``ibias``
+     - 10 nA reference into the cell's nfet bias diode
+   * - ``r4``
+     - last tap of the string, the potential of the last discards and of both output drains
+
+Both sides share a string of res_xhigh_po from ``vdd`` through the section taps ``r1``, ``r2`` and
+``r3`` to ``r4``. Every piece of the string is as long as a piece of R0 in the PTAT generator
+that draws the string current, so each drop is a ratio of pieces times the generator's
+2 n UT ln 8. The feed to ``r1`` is 12 pieces and each section 8, about 6.9 UT and 4.6 UT at any
+resistor corner. The generator and its start-up are described in doc/splitter/ptat.rst
+(``make study-splitter-ptat``), where I R0 / UT stays within 2.8% of its mid-range over the three
+corners from 0 to 100 C.
+
+Each side has three servo amplifiers that hold the section sources at their taps, and three
+amplifiers that hold the discard nodes through pfet sinks. The discards of sections 1 and 2 are
+held at the next section's source and those of section 3 at ``r4``, where the output drains are
+also held.
+
+- The servo amplifier is a symmetrical stage with an nfet pair at 10 nA whose output mirrors
+  divide by 40, so it drives a section gate with about 125 pA. Its output devices are W 0.42 um
+  and L 16 um, which keeps their leakage at ff_hot well under that current.
+- An nfet gate of W 20 um and L 20 um loads the gates of sections 2 and 3, and one of W 8 um and
+  L 16 um loads each sink gate. The gates sit above 0.6 V at every corner, so both capacitors
+  stay inverted. A MIM capacitor would count against the capacitance row of the integrator.
+- The discard amplifiers are five-transistor stages with an nfet pair, biased from ``ibias``.
 - A 10 nA bleed flows into every discard node, because a discard node that carries no current
   floats, and the operating point then does not converge.
-- The sinks are W 20 um and L 0.5 um. Narrower sinks need their gates below the lowest output
-  of the amplifiers (about 0.87 V, the pair's common source) at ss_cold, and the discards then
-  sat 20 mV off.
+- The sinks are W 20 um and L 0.5 um, so their gates stay inside the amplifiers' output range at
+  ss_cold.
 - Every unit and switch carries its junction geometry. Without it the model leaks about 10 fA
   from each bare junction at 27 C, and the division read 6% off.
 
+Levels and loops
+~~~~~~~~~~~~~~~~
+
+``make study-splitter-loops`` (doc/splitter/loops.rst) breaks each of the six loops of side A in
+turn at its amplifier's inverting input and injects a test voltage there. It runs codes 0 and 15
+at the three corners with 0.1 pF and with 1 pF added on every source, discard, gate and sink-gate
+node, and prints the operating levels beside the loop gain.
+
+- With 1 pF the least phase margin is 48 degrees and the largest closed-loop peaking 1.7 dB (servo
+  of section 3, ff_hot, code 15). With 0.1 pF every loop keeps 77 degrees or more. The same study
+  on the cell before the rework read 18 degrees and 10.2 dB (servo of section 3, tt, code 15,
+  1 pF), and 46 to 58 degrees for the discard loops at 0.1 pF.
+- At ss_cold ``r4`` sits 493 mV under ``vdd``, at 1.127 V, so ``out`` can reach 1.0 V with 127 mV
+  across the pass device. At tt it sits at 1.265 V and at ff_hot at 1.347 V.
+- The section gates sit at least 233 mV under ``vdd`` at ff_hot (section 2), inside the servo
+  amplifier's output range. Before the rework that gate had to reach ``vdd`` - 0.062 V.
+- The sources sit 5 to 13 mV under their taps (the servo amplifiers' systematic offset, largest
+  at ff_hot), and the discards 1 to 5 mV above their references. The offsets move the sources
+  of a side together, so only section 3's margin shrinks, by up to 12 mV.
+
 The division bench (``benches/division.sp``, written by ``make division-bench`` from the exact
-table) holds both output drains at the bottom of the string and prints ``error_pct`` for every
-code, current and side. An operating point whose error exceeds 50% is solved again along other
-gmin steps before it is printed, because the solver sometimes settles on a false point without a
-warning. On the schematic:
+table) holds both output drains at ``r4`` and prints ``error_pct`` for every code, current and
+side. The first operating point of each code comes from a few direct iterations and ngspice's
+own gmin stepping. The fixed gmin steps used before fail on this cell, and ngspice's transient
+fallback then ended on a false point with about 190 uA of supply. A point whose error exceeds
+50% is solved again by direct iteration, which takes about 10 s but finds the true point. On the
+schematic:
 
 .. list-table::
    :header-rows: 1
@@ -205,15 +268,15 @@ warning. On the schematic:
    * - corner
      - worst error over 16 codes, 3 currents and both sides
    * - tt
-     - 0.24%
+     - 0.33%
    * - ss_cold
-     - 0.25%
+     - 0.34%
    * - ff_hot
-     - 16.7%, from p+ leakage at 85 C (see the leakage section)
+     - 16.8%, from p+ leakage at 85 C (see the leakage section)
 
 The figures come from ``signoff sim signoff/integrator.toml division --schematic --corner C
---samples 0`` for each corner C, and CI's ``signoff run`` prints them again. Every operating
-point needs about 1,000 solver iterations, so one run of the bench takes about a minute at tt.
+--samples 0`` for each corner C, and CI's ``signoff run`` prints them again. Before the rework
+the same runs read 0.24%, 0.25% and 16.7%.
 
 Mismatch
 --------

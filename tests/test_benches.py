@@ -6,7 +6,8 @@ import pytest
 
 from iguana_ladder import spice
 from iguana_ladder.benches import CURRENTS, TABLE, TableError, division_deck, error_expression, read_table
-from iguana_ladder.blocks.splitter import SplitterCell, resistor_length
+from iguana_ladder.blocks.ptat import resistor_length
+from iguana_ladder.blocks.splitter import SplitterCell
 from iguana_ladder.sizing.division import SPLITTER
 
 DECK = Path(__file__).resolve().parents[1] / "benches" / "division.sp"
@@ -47,9 +48,25 @@ def test_committed_bench_is_the_generated_one():
 
 def test_bench_prints_every_code_current_and_side():
     deck = division_deck()
-    assert deck.count("echo error_pct = $&error") == 16 * len(CURRENTS) * 2
-    assert deck.count("\nop\n") == 16 * len(CURRENTS)
+    assert deck.count("echo error_pct = $&point") == 16 * len(CURRENTS) * 2
+    assert deck.count("\ndc VINPUT 4.5 5.5 0.5\n") == 16
+    assert deck.count("\nreset\n") == 16
     assert "1360/7" not in deck and f"{float(Fraction(1360, 7)):.9g}" in deck
+    # no behavioural source drives the cell's inputs
+    assert not re.search(r"^B", deck, flags=re.M)
+
+
+def test_swept_error_figure_by_hand(tmp_path):
+    # the bench's form: a swept input and one error a point, against an output of D / 1.02
+    ideal = Fraction(1360, 7)
+    deck = "\n".join([
+        "* swept error figure", "VINPUT input 0 5", "GOUT 0 n input 0 %.12e" % (1e-9 / float(ideal) * 1.02),
+        "VOA n 0 0", ".control", "dc VINPUT 4.5 5.5 0.5",
+        f"let error = {error_expression('v(input) * 1e-09', 'A', ideal)}",
+        *[line for k in range(3) for line in (f"let point = error[{k}]", "echo error_pct = $&point")],
+        ".endc", ".end", ""])
+    found = spice.run(deck, tmp_path)["error_pct"]
+    assert found == pytest.approx([1.960784] * 3, abs=1e-4)
 
 
 @pytest.mark.parametrize("scale, expected", [(1.02, 1.960784), (1 / 1.0195, 1.95), (1.0205, 2.008820),
@@ -86,5 +103,29 @@ def test_splitter_units_and_switches():
 def test_reference_string_by_hand():
     # 0.12 V at 20 nA is 6 Mohm; 6e6 x 0.271 um / 2000 ohm/sq + 0.0592 um
     assert resistor_length(6e6) == pytest.approx(813.06, abs=0.01)
-    drops = [ohms * SplitterCell().reference for _, _, ohms in SplitterCell().string()]
-    assert drops == pytest.approx([0.15, 0.12, 0.12, 0.12])
+
+    # R0 is 8 pieces and carries half the string current at n UT ln 8, so with a string current
+    # of 4.6 UT / R0 the feed of 12 pieces drops 6.9 UT and each section of 8 pieces 4.6 UT
+    cell = SplitterCell()
+    assert cell.ptat.r0_pieces == 8
+    assert cell.drops(4.6) == pytest.approx([6.9, 4.6, 4.6, 4.6])
+    top = cell.spice().split(".subckt splitter ")[1]
+    pieces = [line.split() for line in top.splitlines() if line.startswith("XR")]
+    assert len(pieces) == 12 + 3 * 8
+    assert {fields[-1] for fields in pieces} == {f"l={cell.ptat.r0_length:g}"}
+    assert pieces[0][1] == "vdd" and pieces[-1][2] == "r4"
+
+
+def test_last_discards_and_outputs_share_the_last_tap():
+    text = SplitterCell().spice()
+    side = text.split(".subckt splitter_side ")[1].split(".ends splitter_side")[0]
+    assert "XHOLD3 r4 dis3 k3 vdd vss nbias splitter_amp" in side
+    assert "r4" in SplitterCell.ports and "iref" not in text
+
+
+# SOLVER FAILURES
+
+def test_a_failed_operating_point_fails_the_run(tmp_path):
+    deck = "* two sources on one node\nV1 a 0 1\nV2 a 0 2\n.control\nop\necho done = 1\n.endc\n.end\n"
+    with pytest.raises(spice.SpiceError):
+        spice.run(deck, tmp_path)

@@ -2,6 +2,7 @@ from dataclasses import dataclass
 
 from ..primitives.mos import device_line, junctions
 from ..sizing.division import SPLITTER, Splitter
+from .ptat import RESISTOR_W, Ptat
 
 UNIT = "pfet_01v8_lvt"
 SWITCH = (0.42, 1.0)  # um, W and L of a steering switch
@@ -9,14 +10,8 @@ SWITCH = (0.42, 1.0)  # um, W and L of a steering switch
 # A wide, short sink needs little gate drive, so its gate stays above the amplifier's lowest
 # output (its pair's common source) at ss_cold.
 SINK = (20.0, 0.5)  # um, W and L
-SHEET = 2000.0  # ohm/sq of res_xhigh_po, before the kit's width correction
-RESISTOR_W = 0.35  # um
-RESISTOR_WEFF = 0.271  # um, the kit's effective width at 0.35 um
-
-
-def resistor_length(ohms: float) -> float:
-    """Drawn length of a res_xhigh_po of W 0.35 um for a body resistance, from the kit's equation."""
-    return round(ohms * RESISTOR_WEFF / SHEET + 0.0592, 2)
+SERVO_OUTPUT = (0.42, 16.0)  # um, W and L of a servo amplifier's output devices
+SERVO_DIODE_L = 8.0  # um
 
 
 def amplifier() -> str:
@@ -33,6 +28,36 @@ def amplifier() -> str:
         device_line("TAIL", "tail", "nbias", "vss", "vss", "nfet_01v8_lvt", 2, 8),
         ".ends splitter_amp",
     ])
+
+
+def servo_amplifier(ratio: int) -> str:
+    """A symmetrical amplifier whose output mirrors scale the pair's currents down by ratio.
+
+    The small output current keeps the gate loop slower than the pole of a section's source,
+    which carries only tens of pA, while the pair and its tail run at the bias current. The
+    output devices are long to keep their leakage at ff_hot well under their current. The
+    output follows inp and falls as inn rises.
+    """
+    width, length = SERVO_OUTPUT
+    diode = round(width * ratio * SERVO_DIODE_L / length, 2)
+    return "\n".join([
+        ".subckt splitter_servo inp inn out vdd vss nbias",
+        device_line("PAIRP", "xa", "inp", "tail", "vss", "nfet_01v8_lvt", 4, 8),
+        device_line("PAIRN", "xb", "inn", "tail", "vss", "nfet_01v8_lvt", 4, 8),
+        device_line("TAIL", "tail", "nbias", "vss", "vss", "nfet_01v8_lvt", 2, 8),
+        device_line("LOADA", "xa", "xa", "vdd", "vdd", "pfet_01v8_lvt", diode, SERVO_DIODE_L),
+        device_line("LOADB", "xb", "xb", "vdd", "vdd", "pfet_01v8_lvt", diode, SERVO_DIODE_L),
+        device_line("SOURCE", "out", "xa", "vdd", "vdd", "pfet_01v8_lvt", width, length),
+        device_line("TURN", "y", "xb", "vdd", "vdd", "pfet_01v8_lvt", width, length),
+        device_line("MIRROR", "y", "y", "vss", "vss", "nfet_01v8_lvt", width, length),
+        device_line("SINK", "out", "y", "vss", "vss", "nfet_01v8_lvt", width, length),
+        ".ends splitter_servo",
+    ])
+
+
+def capacitor(name: str, node: str, size: tuple[float, float]) -> str:
+    """An nfet gate to vss, inverted wherever the node sits above about 0.6 V."""
+    return device_line(name, "vss", node, "vss", "vss", "nfet_01v8_lvt", *size)
 
 
 def logic() -> str:
@@ -77,21 +102,32 @@ class SplitterCell:
     splitter: Splitter = SPLITTER
     w: float = 1.0  # um, unit
     l: float = 8.0
-    feed: float = 0.15  # V, vdd to the first section's source
-    margin: float = 0.12  # V, across each section
-    reference: float = 20e-9  # A, drawn through the string from vdd to iref
+    ptat: Ptat = Ptat()
+    feed: int = 12  # pieces of R0's length from vdd to the first section's source
+    margin: int = 8  # pieces across each section
+    servo_ratio: int = 40  # pair current over output current of a servo amplifier
+    servo_cap: tuple[float, float] = (20.0, 20.0)  # um, W and L of the capacitor on the gates of sections 2 and 3
+    hold_cap: tuple[float, float] = (8.0, 16.0)  # um, on each sink gate
 
-    ports = ("vdd", "vss", "sa", "sb", "oa", "ob", "code0", "code1", "code2", "code3", "ibias", "iref")
+    ports = ("vdd", "vss", "sa", "sb", "oa", "ob", "code0", "code1", "code2", "code3", "ibias", "r4")
 
-    def string(self) -> list[tuple[str, str, float]]:
-        """Resistors from vdd to the section taps r1 to r3 and to iref, the last output's potential."""
-        taps = ["vdd", "r1", "r2", "r3", "iref"]
-        drops = [self.feed] + [self.margin] * 3
-        return [(taps[k], taps[k + 1], drops[k] / self.reference) for k in range(4)]
+    def string(self) -> list[tuple[str, str, int]]:
+        """Pieces from vdd to the section taps r1 to r3 and to r4, where the outputs are held.
+
+        Each piece is as long as a piece of the PTAT generator's R0, so every drop is a ratio of
+        pieces times the generator's n UT ln K and follows UT at any resistor corner.
+        """
+        taps = ["vdd", "r1", "r2", "r3", "r4"]
+        pieces = [self.feed] + [self.margin] * 3
+        return [(taps[k], taps[k + 1], pieces[k]) for k in range(4)]
+
+    def drops(self, figure: float) -> list[float]:
+        """Each string drop in UT, for a string current of figure UT / R0."""
+        return [figure * pieces / self.ptat.r0_pieces for _, _, pieces in self.string()]
 
     def side(self) -> str:
         first, (second, third) = self.splitter.fixed, self.splitter.steered
-        lines = [".subckt splitter_side s o t1 t1b t2 t2b t3 t3b u1 u1b u2 u2b u3 u3b r1 r2 r3 vdd vss nbias pbias"]
+        lines = [".subckt splitter_side s o t1 t1b t2 t2b t3 t3b u1 u1b u2 u2b u3 u3b r1 r2 r3 r4 vdd vss nbias pbias"]
 
         # Without the geometry the model leaks far more from a bare junction than from a drawn one.
         junction, alone = junctions(self.w, shared=True), junctions(SWITCH[0], shared=False)
@@ -116,17 +152,19 @@ class SplitterCell:
                           device_line(f"SW{index}D{g}", discard, f"{steps[g]}b", drain, "vdd", UNIT, *SWITCH) + alone]
 
         # servo of each section's source, and regulation of each discard node
-        lines += ["XSERVO1 r1 s g1 vdd vss nbias splitter_amp",
-                  "XSERVO2 r2 n1 g2 vdd vss nbias splitter_amp",
-                  "XSERVO3 r3 n2 g3 vdd vss nbias splitter_amp"]
+        lines += ["XSERVO1 r1 s g1 vdd vss nbias splitter_servo",
+                  "XSERVO2 r2 n1 g2 vdd vss nbias splitter_servo",
+                  "XSERVO3 r3 n2 g3 vdd vss nbias splitter_servo"]
+        lines += [capacitor(f"CG{k}", f"g{k}", self.servo_cap) for k in (2, 3)]
         # A pfet sink keeps its gate near the discard node, inside the amplifier's output range,
         # where an nfet sink would need a gate below the amplifier's common source.
         # A bleed from the bias keeps current in every discard node, which would otherwise float
         # while its section steers nothing to the discard.
-        for k, output, size in ((1, "n1", SINK), (2, "n2", SINK), (3, "o", SINK)):
+        for k, output, size in ((1, "n1", SINK), (2, "n2", SINK), (3, "r4", SINK)):
             lines += [f"XHOLD{k} {output} dis{k} k{k} vdd vss nbias splitter_amp",
                       device_line(f"SINK{k}", "vss", f"k{k}", f"dis{k}", "vdd", UNIT, *size),
-                      device_line(f"BLEED{k}", f"dis{k}", "pbias", "vdd", "vdd", UNIT, 2, 8)]
+                      device_line(f"BLEED{k}", f"dis{k}", "pbias", "vdd", "vdd", UNIT, 2, 8),
+                      capacitor(f"CK{k}", f"k{k}", self.hold_cap)]
         lines.append(".ends splitter_side")
         return "\n".join(lines)
 
@@ -135,11 +173,15 @@ class SplitterCell:
                device_line("BIAS", "ibias", "ibias", "vss", "vss", "nfet_01v8_lvt", 2, 8),
                device_line("TURN", "pbias", "ibias", "vss", "vss", "nfet_01v8_lvt", 2, 8),
                device_line("PBIAS", "pbias", "pbias", "vdd", "vdd", UNIT, 2, 8)]
-        for k, (a, b, ohms) in enumerate(self.string()):
-            top.append(f"XR{k} {a} {b} vss sky130_fd_pr__res_xhigh_po w={RESISTOR_W:g} l={resistor_length(ohms):g}")
+        for k, (a, b, pieces) in enumerate(self.string()):
+            nodes = [a] + [f"{a}_{j}" for j in range(1, pieces)] + [b]
+            top += [f"XR{k}P{j} {nodes[j]} {nodes[j + 1]} vss sky130_fd_pr__res_xhigh_po "
+                    f"w={RESISTOR_W:g} l={self.ptat.r0_length:g}" for j in range(pieces)]
+        top.append(f"XPTAT vdd vss ibias r4 {self.ptat.name}")
         top += decoder("code0", "code1", "t") + decoder("code2", "code3", "u")
         codes = "t1 t1b t2 t2b t3 t3b u1 u1b u2 u2b u3 u3b"
-        top += [f"XA sa oa {codes} r1 r2 r3 vdd vss ibias pbias splitter_side",
-                f"XB sb ob {codes} r1 r2 r3 vdd vss ibias pbias splitter_side",
+        top += [f"XA sa oa {codes} r1 r2 r3 r4 vdd vss ibias pbias splitter_side",
+                f"XB sb ob {codes} r1 r2 r3 r4 vdd vss ibias pbias splitter_side",
                 f".ends {self.name}"]
-        return "\n".join([amplifier(), logic(), self.side(), *top]) + "\n"
+        parts = [amplifier(), servo_amplifier(self.servo_ratio), logic(), self.ptat.spice().rstrip(), self.side()]
+        return "\n".join([*parts, *top]) + "\n"

@@ -48,8 +48,10 @@ packages by name) and then their work:
 
 `make build` writes the views (after the same set-up on a fresh machine), and `make clean` removes build/. Studies in studies/
 have their own targets, which run ngspice on the kit's models: `make study-well-forward`, and
-for the splitter `make study-splitter-r2r`, `make study-splitter` and `make study-splitter-headroom`,
-which write the tables under doc/splitter/ that doc/splitter_study.rst discusses.
+for the splitter `make study-splitter-r2r`, `make study-splitter`, `make study-splitter-headroom`,
+`make study-splitter-ptat` and `make study-splitter-loops`, which write the tables under
+doc/splitter/ that doc/splitter_study.rst discusses. They run ngspice in its HSPICE mode, as
+sign-off does.
 `make division-table` writes the splitter's exact division table from its unit counts, and
 `make division-bench` the division bench from that table. The splitter's schematic is built with
 the views (`iguana_ladder.blocks.splitter`), and `make mc SAMPLES=N` runs the division bench on
