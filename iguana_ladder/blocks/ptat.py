@@ -57,11 +57,15 @@ class Ptat:
         r0 = self.resistance() if r0 is None else r0
         return self.output * n * ut * math.log(self.density) / r0
 
-    def resistor(self, top: str, bottom: str, prefix: str = "R0") -> list[str]:
-        """R0 as series pieces from top to bottom, for the cell and for a bench replica."""
-        nodes = [top] + [f"{prefix.lower()}_{k}" for k in range(1, self.r0_pieces)] + [bottom]
+    def resistor(self, top: str, bottom: str, prefix: str = "R0", pieces: int | None = None) -> list[str]:
+        """Pieces of R0's length in series from top to bottom, R0 itself unless a count is given.
+
+        The splitter's string is drawn from the same pieces, and a bench replica of R0 too.
+        """
+        pieces = self.r0_pieces if pieces is None else pieces
+        nodes = [top] + [f"{prefix.lower()}_{k}" for k in range(1, pieces)] + [bottom]
         return [f"X{prefix}P{k} {nodes[k]} {nodes[k + 1]} vss sky130_fd_pr__res_xhigh_po "
-                f"w={RESISTOR_W:g} l={self.r0_length:g}" for k in range(self.r0_pieces)]
+                f"w={RESISTOR_W:g} l={self.r0_length:g}" for k in range(pieces)]
 
     def spice(self) -> str:
         bottom, top = junctions(self.unit[0], shared=True), junctions(self.cascode[0], shared=True)

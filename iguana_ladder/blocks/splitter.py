@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from ..primitives.mos import device_line, junctions
 from ..sizing.division import SPLITTER, Splitter
-from .ptat import RESISTOR_W, Ptat
+from .ptat import Ptat
 
 UNIT = "pfet_01v8_lvt"
 SWITCH = (0.42, 1.0)  # um, W and L of a steering switch
@@ -174,9 +174,7 @@ class SplitterCell:
                device_line("TURN", "pbias", "ibias", "vss", "vss", "nfet_01v8_lvt", 2, 8),
                device_line("PBIAS", "pbias", "pbias", "vdd", "vdd", UNIT, 2, 8)]
         for k, (a, b, pieces) in enumerate(self.string()):
-            nodes = [a] + [f"{a}_{j}" for j in range(1, pieces)] + [b]
-            top += [f"XR{k}P{j} {nodes[j]} {nodes[j + 1]} vss sky130_fd_pr__res_xhigh_po "
-                    f"w={RESISTOR_W:g} l={self.ptat.r0_length:g}" for j in range(pieces)]
+            top += self.ptat.resistor(a, b, f"R{k}", pieces)
         top.append(f"XPTAT vdd vss ibias r4 {self.ptat.name}")
         top += decoder("code0", "code1", "t") + decoder("code2", "code3", "u")
         codes = "t1 t1b t2 t2b t3 t3b u1 u1b u2 u2b u3 u3b"
