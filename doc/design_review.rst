@@ -285,9 +285,10 @@ The reviewer also found no stuck state at start-up (20 to 25 ms to settle at cod
 Mending the bias review
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The splitter cell was reworked against B1 to B7. The figures come from ``make
-study-splitter-loops`` (doc/splitter/loops.rst), ``make study-splitter-ptat``
-(doc/splitter/ptat.rst) and the division bench through ``signoff sim`` on the schematic.
+The splitter cell was reworked against B1 to B7, and again after the review of that rework
+below. The figures come from ``make study-splitter-loops`` (doc/splitter/loops.rst), ``make
+study-splitter-ptat`` (doc/splitter/ptat.rst) and the division bench through ``signoff sim`` on
+the schematic, all on the cell as it now stands.
 
 .. list-table::
    :header-rows: 1
@@ -299,25 +300,26 @@ study-splitter-loops`` (doc/splitter/loops.rst), ``make study-splitter-ptat``
    * - B1
      - An nfet gate capacitor (W 8 um, L 16 um) on each sink gate makes it the discard loop's
        dominant pole.
-     - Every discard loop keeps 77 degrees or more with 1 pF added on its nodes, and 81 degrees or
-       more with 0.1 pF, at the three corners and codes 0 and 15. No transient was run.
+     - Every discard loop keeps 72 degrees or more with 1 pF added on its nodes, and 75 degrees or
+       more with 0.1 pF, at the three corners, two crossings and codes 0 and 15. No transient was
+       run.
    * - B2
-     - Not mended in the splitter. Section 1's single output unit stays, and the correction moves
-       to the OTA's output mirrors, which feed the two splitter inputs and can trim one side.
-     - Open under ``unbuilt:cell:ota``.
+     - Not mended in the splitter. Section 1's single output unit stays.
+     - Open, see C2 below.
    * - B3, B4
      - The string current comes from a PTAT generator whose R0 is made of the string's own
-       resistor pieces, so every drop is a multiple of UT: 6.9 UT to ``r1`` and 4.6 UT a section.
-     - ``r4`` sits at 1.127 V at ss_cold, 1.265 V at tt and 1.347 V at ff_hot. I R0 / UT stays
+       resistor pieces, so every drop is a multiple of UT, 4.6 UT to ``r1`` and 4.6 UT a section.
+     - ``r4`` sits at 1.18 V at ss_cold, 1.32 V at tt and 1.42 V at ff_hot. I R0 / UT stays
        within 2.8% over the corners from 0 to 100 C.
    * - B5
-     - A symmetrical servo amplifier whose output mirrors divide by 40, and an nfet gate capacitor
-       (W 20 um, L 20 um) on the gates of sections 2 and 3.
-     - The least phase margin is 48 degrees and the peaking 1.7 dB with 1 pF on every node
+     - A symmetrical servo amplifier whose output mirrors divide by 40, an nfet gate capacitor
+       (W 20 um, L 20 um) on the gate of section 2 and two on that of section 3.
+     - The least phase margin is 59 degrees and the peaking 0.4 dB with 1 pF on every node
        (section 3, ff_hot, code 15), against 18 degrees and 10.2 dB before.
    * - B6
-     - The feed grows to 6.9 UT, so the taps sit lower when hot.
-     - Section 2's gate sits 233 mV under ``vdd`` at ff_hot, inside the servo amplifier's range.
+     - The taps follow UT, so they sit lower when hot.
+     - Section 2's gate sits 128 mV (4.1 UT) under ``vdd`` at ff_hot, inside the servo amplifier's
+       range.
    * - B7
      - The last discards are held at ``r4``, which is a port, and the bench holds both output drains
        there. ``iref`` is gone.
@@ -331,3 +333,59 @@ drops it, because the card's body resistance is a behavioural expression. The si
 resistance does not move from 0 to 100 C. The string's drops do not depend on it, but the
 temperature bench of the integrator will, through R_comp.
 
+Review of the bias rework
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A second fresh reviewer saw only the specification, the plan, a description of the rework and
+the cell's netlist, with 12 string pieces to ``r1``, five-transistor discard amplifiers and one
+capacitor on section 3's gate. It ran its own decks in ngspice's HSPICE mode, by direct iteration,
+and found no false point, no second state of the generator or the splitter, and start-up of the
+whole splitter within 7 ms at code 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 44 10 42
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, and the run that tests it
+   * - C1
+     - At ff, 85 C and 1.62 V ``r4`` sat at 0.989 V, below ``out`` at 1.0 V, because the string's
+       drop grows with temperature at any supply. Mismatch spreads ``r4`` by 31 mV (1 sigma).
+     - critical
+     - The feed was cut from 12 to 8 pieces. ``r4`` now sits at 1.06 V at that crossing and
+       1.18 V at ss_cold (``make study-splitter-loops``). The pass device keeps 60 mV there, not
+       the 0.1 V of the plan, so the crossing stays listed.
+   * - C2
+     - The sides differ by 12% at code 0 and 14% at code 15 (1 sigma, 20 samples at tt), worst
+       26.7%, about 130 mV at ``out``. A fixed correction in the OTA's mirrors cannot remove a
+       random error of each part, and the error depends on the code.
+     - major
+     - Open under ``unbuilt:trim:side_offset``: a per-part offset trim or chopped networks, with
+       a review of its own.
+   * - C3
+     - At sf, 0 C and 1.62 V the discard amplifier of section 3 ran out of swing (sink gate 18 mV
+       above its pair's common source), the discard sat 23 mV off and code 15 read 2.08%.
+     - major
+     - The discard amplifiers are now symmetrical stages with 1:1 mirrors, which reach near
+       ``vss``. The sink gate sits at 0.75 V at that crossing and the discard 1.3 mV off.
+   * - C4
+     - The servo of section 3 fell to 39 degrees with 2 pF on its source node.
+     - minor
+     - A second capacitor on section 3's gate. The study runs 1 pF, not 2 pF.
+   * - C5
+     - At 85 C the absolute ratio reads 8.8 to 15.4% off from p+ leakage, while the incremental
+       ratio holds within 0.35%.
+     - minor
+     - Not changed. The division row holds tt only, and the leakage bench must budget about
+       0.5 pA into each output at ff_hot.
+   * - C6
+     - The servo sources sat 6 to 13 mV under their taps, so section 3 kept 4.18 UT at ff_hot.
+     - minor
+     - A wide, short device on each device of the amplifiers' nfet mirrors. The sources now sit
+       within 2 mV of their taps.
+
+The reviewer also read about 290 nA of supply for the splitter, against 20 nA in the plan's
+supply table. The discard amplifiers' output branches now add about 60 nA to that (six branches
+of 10 nA, from their bias, not simulated). This is far under the 5 uA row.

@@ -210,8 +210,8 @@ doc/design_review.rst), and the second review of that rework is recorded there t
 Both sides share a string of res_xhigh_po from ``vdd`` through the section taps ``r1``, ``r2`` and
 ``r3`` to ``r4``. Every piece of the string is as long as a piece of R0 in the PTAT generator
 that draws the string current, so each drop is a ratio of pieces times the generator's
-2 n UT ln 8. The feed to ``r1`` is 12 pieces and each section 8, about 6.9 UT and 4.6 UT at any
-resistor corner. The generator and its start-up are described in doc/splitter/ptat.rst
+2 n UT ln 8. The feed to ``r1`` and each section are 8 pieces, about 4.6 UT at any resistor
+corner. The generator and its start-up are described in doc/splitter/ptat.rst
 (``make study-splitter-ptat``), where I R0 / UT stays within 2.8% of its mid-range over the three
 corners from 0 to 100 C.
 
@@ -220,13 +220,19 @@ amplifiers that hold the discard nodes through pfet sinks. The discards of secti
 held at the next section's source and those of section 3 at ``r4``, where the output drains are
 also held.
 
-- The servo amplifier is a symmetrical stage with an nfet pair at 10 nA whose output mirrors
-  divide by 40, so it drives a section gate with about 125 pA. Its output devices are W 0.42 um
-  and L 16 um, which keeps their leakage at ff_hot well under that current.
-- An nfet gate of W 20 um and L 20 um loads the gates of sections 2 and 3, and one of W 8 um and
-  L 16 um loads each sink gate. The gates sit above 0.6 V at every corner, so both capacitors
-  stay inverted. A MIM capacitor would count against the capacitance row of the integrator.
-- The discard amplifiers are five-transistor stages with an nfet pair, biased from ``ibias``.
+- Both kinds of amplifier are symmetrical stages with an nfet pair at 10 nA from ``ibias``,
+  whose diode loads are mirrored to a pfet source and, through an nfet mirror, to an nfet sink.
+  Each device of the nfet mirror carries a wide, short device on its gate, which removes an
+  offset of about 10 mV from the lvt nfet's drain dependence.
+- The servo amplifier's output mirrors divide by 40, so it drives a section gate with about
+  125 pA. Its output devices are W 0.42 um and L 16 um, which keeps their leakage at ff_hot well
+  under that current.
+- The discard amplifier's mirrors are 1:1, so its output reaches down to a sink gate under the
+  pair's common source at cold slow corners.
+- An nfet gate of W 20 um and L 20 um loads the gate of section 2, two load the gate of section
+  3, and one of W 8 um and L 16 um loads each sink gate. The gates sit above 0.6 V at every
+  corner, so the capacitors stay inverted. A MIM capacitor would count against the capacitance
+  row of the integrator.
 - A 10 nA bleed flows into every discard node, because a discard node that carries no current
   floats, and the operating point then does not converge.
 - The sinks are W 20 um and L 0.5 um, so their gates stay inside the amplifiers' output range at
@@ -242,25 +248,29 @@ turn at its amplifier's inverting input and injects a test voltage there. It run
 at the three corners with 0.1 pF and with 1 pF added on every source, discard, gate and sink-gate
 node, and prints the operating levels beside the loop gain.
 
-- With 1 pF the least phase margin is 48 degrees and the largest closed-loop peaking 1.7 dB (servo
-  of section 3, ff_hot, code 15). With 0.1 pF every loop keeps 77 degrees or more. The same study
+The study also runs two crossings that are hardest on the levels: sf at 0 C and 1.62 V with high
+passives, and ff at 85 C and 1.62 V with low passives.
+
+- With 1 pF the least phase margin is 59 degrees and the largest closed-loop peaking 0.4 dB (servo
+  of section 3, ff_hot, code 15). With 0.1 pF every loop keeps 75 degrees or more. The same study
   on the cell before the rework read 18 degrees and 10.2 dB (servo of section 3, tt, code 15,
   1 pF), and 46 to 58 degrees for the discard loops at 0.1 pF.
-- At ss_cold ``r4`` sits 493 mV under ``vdd``, at 1.127 V, so ``out`` can reach 1.0 V with 127 mV
-  across the pass device. At tt it sits at 1.265 V and at ff_hot at 1.347 V.
-- The section gates sit at least 233 mV under ``vdd`` at ff_hot (section 2), inside the servo
-  amplifier's output range. Before the rework that gate had to reach ``vdd`` - 0.062 V.
-- The sources sit 5 to 13 mV under their taps (the servo amplifiers' systematic offset, largest
-  at ff_hot), and the discards 1 to 5 mV above their references. The offsets move the sources
-  of a side together, so only section 3's margin shrinks, by up to 12 mV.
+- At ss_cold ``r4`` sits at 1.18 V, so ``out`` can reach 1.0 V with 180 mV across the pass
+  device. At tt it sits at 1.32 V and at ff_hot at 1.42 V. At ff, 85 C and 1.62 V it sits at
+  1.06 V, which leaves 60 mV with ``out`` at 1.0 V, less than the 0.1 V that the plan gives the
+  pass device. That crossing is listed under ``unbuilt:proof:crossings``.
+- The section gates sit at least 128 mV (4.1 UT) under ``vdd`` at ff_hot (section 2), inside the
+  servo amplifier's output range. Before the rework that gate had to reach ``vdd`` - 0.062 V.
+- The sources sit within 2 mV of their taps and the discards within 3.7 mV of their references
+  at every corner and crossing.
 
 The division bench (``benches/division.sp``, written by ``make division-bench`` from the exact
 table) holds both output drains at ``r4`` and prints ``error_pct`` for every code, current and
-side. The first operating point of each code comes from a few direct iterations and ngspice's
-own gmin stepping. The fixed gmin steps used before fail on this cell, and ngspice's transient
-fallback then ended on a false point with about 190 uA of supply. A point whose error exceeds
-50% is solved again by direct iteration, which takes about 10 s but finds the true point. On the
-schematic:
+side. Each code is solved along fixed gmin steps at 4.5 nA, and the sweep carries it to 5 and
+5.5 nA. Where the fixed steps fail, ngspice's transient fallback can end on a false point (about
+190 uA of supply, outputs 100 times off) without a warning. A sweep with an error above 50% is
+therefore solved again along ngspice's adaptive gmin steps, which take about four times longer
+but find the true point. At ss_cold a few codes need that second solve. On the schematic:
 
 .. list-table::
    :header-rows: 1
@@ -268,11 +278,11 @@ schematic:
    * - corner
      - worst error over 16 codes, 3 currents and both sides
    * - tt
-     - 0.33%
+     - 0.19%
    * - ss_cold
-     - 0.34%
+     - 0.20%
    * - ff_hot
-     - 16.8%, from p+ leakage at 85 C (see the leakage section)
+     - 16.4%, from p+ leakage at 85 C (see the leakage section)
 
 The figures come from ``signoff sim signoff/integrator.toml division --schematic --corner C
 --samples 0`` for each corner C, and CI's ``signoff run`` prints them again. Before the rework

@@ -7,8 +7,7 @@ CODES = 16
 CURRENTS = (4.5e-9, 5e-9, 5.5e-9)  # A into each side
 BIAS = 10e-9  # A into ibias
 NANO = 1e-9
-FIRST_ITERATIONS = 20  # direct iterations before gmin stepping
-RETRY_ITERATIONS = 3000  # direct iterations of the second try
+GMIN_STEPS = 10  # fixed gmin steps of the first try
 RETRY_ABOVE = 50  # %, an error this large is solved again before it is printed; mismatch alone stays under it
 
 
@@ -82,24 +81,23 @@ def division_deck(table: list[Fraction] | None = None) -> str:
         "",
         "Xdut vdd vss sa sb oa ob code0 code1 code2 code3 ibias r4 splitter",
         "",
-        "* The solver goes to ngspice's own gmin stepping after a few direct iterations, because",
-        "* direct iteration takes thousands of steps on the regulation loops. The older fixed",
-        "* gmin steps fail on this cell and fall back to a transient that can end on a false point.",
-        "* Each code's first current is solved from scratch and the others follow along the sweep.",
-        f".option gmin=1e-17 abstol=1e-17 reltol=1e-4 itl1={FIRST_ITERATIONS}",
+        "* The solver starts from fixed gmin steps, because direct iteration takes thousands of",
+        "* steps on the regulation loops.",
+        f".option gmin=1e-17 abstol=1e-17 reltol=1e-4 noopiter gminsteps={GMIN_STEPS}",
         ".control",
     ]
     for code, ideal in enumerate(table):
         lines += [f"alterparam bit{bit}={(code >> bit) & 1}" for bit in range(4)]
         lines += ["reset", sweep]
 
-        # Where gmin stepping fails, ngspice's last resort can settle on a false point far off on
-        # either side without a warning. Such a sweep is solved again by direct iteration, which is
-        # slow but finds the true point. A true error stays.
+        # Where the fixed gmin steps fail, ngspice's transient fallback can settle on a false point
+        # far off on either side without a warning. Such a sweep is solved again along ngspice's
+        # own adaptive gmin steps, which are four times slower but find the true point. A true
+        # error stays.
         for side in "AB":
             lines += [f"let error = {error_expression(current, side, ideal)}",
-                      f"if vecmax(error) > {RETRY_ABOVE:g}", f"  option itl1={RETRY_ITERATIONS}", f"  {sweep}",
-                      f"  option itl1={FIRST_ITERATIONS}", "end"]
+                      f"if vecmax(error) > {RETRY_ABOVE:g}", "  option gminsteps=1", f"  {sweep}",
+                      f"  option gminsteps={GMIN_STEPS}", "end"]
         for side in "AB":
             lines += [f"let error = {error_expression(current, side, ideal)}"]
             for k in range(len(CURRENTS)):

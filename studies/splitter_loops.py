@@ -14,7 +14,9 @@ from iguana_ladder.blocks.splitter import SplitterCell  # noqa: E402
 
 
 Corner = spice.Corner
-CORNERS = spice.CORNERS
+# the sign-off corners, then crossings that are hardest on the levels: a slow nfet against a fast
+# pfet when cold, and a hot fast part at the lowest supply
+CORNERS = spice.CORNERS + (Corner("sf_cold", "sf", 1.62, 0, "high"), Corner("ff_hot_1v62", "ff", 1.62, 85, "low"))
 
 # amplifier instance and the node at its inverting input
 LOOPS = {"servo1": ("XSERVO1", "s"), "servo2": ("XSERVO2", "n1"), "servo3": ("XSERVO3", "n2"),
@@ -30,7 +32,7 @@ LEVELS = {"gate1_mv": "1000 * (v(vdd) - v({side}g1))", "gate2_mv": "1000 * (v(vd
           "discard1_mv": "1000 * (v({side}dis1) - v({side}n1))",
           "discard2_mv": "1000 * (v({side}dis2) - v({side}n2))",
           "discard3_mv": "1000 * (v({side}dis3) - v(oa))",
-          "tap1_mv": "1000 * (v(vdd) - v(xdut.r1))", "tap4_mv": "1000 * (v(vdd) - v(r4))"}
+          "tap1_mv": "1000 * (v(vdd) - v(xdut.r1))", "tap4_mv": "1000 * (v(vdd) - v(r4))", "r4_v": "v(r4)"}
 FIRST_ITERATIONS = 20  # direct iterations before ngspice's own gmin stepping
 RETRY_ITERATIONS = 3000
 FALSE_POINT = 0.1  # V, sources away from their taps in all
@@ -155,8 +157,11 @@ def margins(curve: list[tuple[float, complex]]) -> dict[str, float]:
     if crossing is None:
         raise LoopError("loop gain never falls through unity")
     peaking = max(20 * math.log10(abs(gain / (1 + gain))) for _, gain in curve)
+
+    # A phase that has risen through a whole turn by the crossing is the same phase one turn down.
+    margin = (180 + crossing[1] + 180) % 360 - 180
     return {"dc_db": 20 * math.log10(abs(curve[0][1])), "unity_hz": crossing[0],
-            "margin_deg": 180 + crossing[1], "peaking_db": peaking}
+            "margin_deg": margin, "peaking_db": peaking}
 
 
 def worst(results: dict) -> dict[str, tuple[float, str]]:

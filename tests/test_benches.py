@@ -105,13 +105,14 @@ def test_reference_string_by_hand():
     assert resistor_length(6e6) == pytest.approx(813.06, abs=0.01)
 
     # R0 is 8 pieces and carries half the string current at n UT ln 8, so with a string current
-    # of 4.6 UT / R0 the feed of 12 pieces drops 6.9 UT and each section of 8 pieces 4.6 UT
+    # of 4.6 UT / R0 the feed and each section, 8 pieces each, drop 4.6 UT
     cell = SplitterCell()
     assert cell.ptat.r0_pieces == 8
-    assert cell.drops(4.6) == pytest.approx([6.9, 4.6, 4.6, 4.6])
+    assert cell.drops(4.6) == pytest.approx([4.6, 4.6, 4.6, 4.6])
+    assert SplitterCell(feed=12).drops(4.6)[0] == pytest.approx(6.9)
     top = cell.spice().split(".subckt splitter ")[1]
     pieces = [line.split() for line in top.splitlines() if line.startswith("XR")]
-    assert len(pieces) == 12 + 3 * 8
+    assert len(pieces) == 4 * 8
     assert {fields[-1] for fields in pieces} == {f"l={cell.ptat.r0_length:g}"}
     assert pieces[0][1] == "vdd" and pieces[-1][2] == "r4"
 
@@ -119,7 +120,7 @@ def test_reference_string_by_hand():
 def test_last_discards_and_outputs_share_the_last_tap():
     text = SplitterCell().spice()
     side = text.split(".subckt splitter_side ")[1].split(".ends splitter_side")[0]
-    assert "XHOLD3 r4 dis3 k3 vdd vss nbias splitter_amp" in side
+    assert "XHOLD3 r4 dis3 k3 vdd vss nbias splitter_hold" in side
     assert "r4" in SplitterCell.ports and "iref" not in text
 
 
@@ -129,3 +130,26 @@ def test_a_failed_operating_point_fails_the_run(tmp_path):
     deck = "* two sources on one node\nV1 a 0 1\nV2 a 0 2\n.control\nop\necho done = 1\n.endc\n.end\n"
     with pytest.raises(spice.SpiceError):
         spice.run(deck, tmp_path)
+
+
+def test_amplifier_ratios_by_hand():
+    # servo: diodes W 8.4 L 8 against outputs W 0.42 L 16 give (8.4 / 8) / (0.42 / 16) = 40
+    text = SplitterCell().spice()
+
+    def sizes(name, device):
+        body = text.split(f".subckt {name} ")[1].split(f".ends {name}")[0]
+        line = next(line for line in body.splitlines() if line.startswith(f"X{device} "))
+        return [float(field.split("=")[1]) for field in line.split()[-2:]]
+
+    (wd, ld), (wo, lo) = sizes("splitter_servo", "LOADA"), sizes("splitter_servo", "SOURCE")
+    assert (wd / ld) / (wo / lo) == pytest.approx(40)
+    (wd, ld), (wo, lo) = sizes("splitter_hold", "LOADA"), sizes("splitter_hold", "SOURCE")
+    assert (wd / ld) / (wo / lo) == pytest.approx(1)
+    for name in ("splitter_servo", "splitter_hold"):
+        assert sizes(name, "MIRRORC") == sizes(name, "SINKC")
+
+
+def test_section_gates_carry_their_capacitors():
+    side = SplitterCell().spice().split(".subckt splitter_side ")[1].split(".ends splitter_side")[0]
+    gates = [line.split()[2] for line in side.splitlines() if line.startswith("XC")]
+    assert sorted(gates) == ["g2", "g3", "g3", "k1", "k2", "k3"]

@@ -55,6 +55,17 @@ def test_phase_is_unwrapped_past_minus_180():
                                                 abs=0.5)
 
 
+def test_a_phase_a_turn_up_counts_a_turn_down():
+    # the phase rises from 170 to 280 deg while the gain falls from 100 to 0.01; at unity (point
+    # 200 of 400) it is 225.1 deg, which is -134.9 deg, so the margin is 45.1 deg
+    frequencies = [10 ** (k / 100) for k in range(400)]
+    curve = [(f, 100 * 10 ** (-k / 100) * cmath.exp(1j * math.radians(170 + 110 * k / 399)))
+             for k, f in enumerate(frequencies)]
+    found = loops.margins(curve)
+    assert found["unity_hz"] == pytest.approx(100, rel=0.01)
+    assert found["margin_deg"] == pytest.approx(170 + 110 * 200 / 399 - 180, abs=0.5)
+
+
 @pytest.mark.parametrize("gain, fails", [(0.99, True), (1.01, False)])
 def test_a_loop_that_starts_under_unity_fails(gain, fails):
     curve = two_poles(gain, 10, 1e4)

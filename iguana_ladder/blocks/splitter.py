@@ -7,51 +7,47 @@ from .ptat import Ptat
 UNIT = "pfet_01v8_lvt"
 SWITCH = (0.42, 1.0)  # um, W and L of a steering switch
 
-# A wide, short sink needs little gate drive, so its gate stays above the amplifier's lowest
-# output (its pair's common source) at ss_cold.
-SINK = (20.0, 0.5)  # um, W and L
-SERVO_OUTPUT = (0.42, 16.0)  # um, W and L of a servo amplifier's output devices
-SERVO_DIODE_L = 8.0  # um
+SINK = (20.0, 0.5)  # um, W and L, wide and short for little gate drive
+DIODE_L = 8.0  # um, an amplifier's diode loads
+NFET_CASCODE = (4.0, 0.5)  # um, on each device of an amplifier's nfet mirror
+
+# A servo amplifier drives a section gate with a fortieth of its pair current, which keeps the
+# gate loop slower than the pole of the section's source at tens of pA. Its output devices are
+# long, so their leakage at ff_hot stays well under that current.
+SERVO_RATIO = 40
+SERVO_OUTPUT = (0.42, 16.0)  # um, W and L
+# A discard amplifier's output must reach down to a sink gate that sits under the pair's common
+# source at cold slow corners, so it has its own sink and a mirror of one.
+HOLD_OUTPUT = (2.0, 8.0)  # um
 
 
-def amplifier() -> str:
-    """A five-transistor amplifier: nfet pair, pfet mirror load, tail from the bias line.
-
-    The output follows inp and falls as inn rises.
-    """
-    return "\n".join([
-        ".subckt splitter_amp inp inn out vdd vss nbias",
-        device_line("PAIRP", "x", "inp", "tail", "vss", "nfet_01v8_lvt", 4, 8),
-        device_line("PAIRN", "out", "inn", "tail", "vss", "nfet_01v8_lvt", 4, 8),
-        device_line("LOADD", "x", "x", "vdd", "vdd", "pfet_01v8_lvt", 2, 8),
-        device_line("LOADO", "out", "x", "vdd", "vdd", "pfet_01v8_lvt", 2, 8),
-        device_line("TAIL", "tail", "nbias", "vss", "vss", "nfet_01v8_lvt", 2, 8),
-        ".ends splitter_amp",
-    ])
-
-
-def servo_amplifier(ratio: int) -> str:
+def amplifier(name: str, ratio: int, output: tuple[float, float]) -> str:
     """A symmetrical amplifier whose output mirrors scale the pair's currents down by ratio.
 
-    The small output current keeps the gate loop slower than the pole of a section's source,
-    which carries only tens of pA, while the pair and its tail run at the bias current. The
-    output devices are long to keep their leakage at ff_hot well under their current. The
-    output follows inp and falls as inn rises.
+    The nfet pair and its tail run at the bias current. Its pfet diode loads are mirrored to a
+    pfet source and, through an nfet mirror, to an nfet sink, so the output swings close to
+    both rails. The output follows inp and falls as inn rises.
+
+    Each device of the nfet mirror carries a wide, short device on the same gate, which holds
+    its drain a few UT up. Without it the lvt nfet's drain dependence in weak inversion offsets
+    the amplifier by about 10 mV, with the mirror's input near vss and its output a volt up.
     """
-    width, length = SERVO_OUTPUT
-    diode = round(width * ratio * SERVO_DIODE_L / length, 2)
+    width, length = output
+    diode = round(width * ratio * DIODE_L / length, 2)
     return "\n".join([
-        ".subckt splitter_servo inp inn out vdd vss nbias",
+        f".subckt {name} inp inn out vdd vss nbias",
         device_line("PAIRP", "xa", "inp", "tail", "vss", "nfet_01v8_lvt", 4, 8),
         device_line("PAIRN", "xb", "inn", "tail", "vss", "nfet_01v8_lvt", 4, 8),
         device_line("TAIL", "tail", "nbias", "vss", "vss", "nfet_01v8_lvt", 2, 8),
-        device_line("LOADA", "xa", "xa", "vdd", "vdd", "pfet_01v8_lvt", diode, SERVO_DIODE_L),
-        device_line("LOADB", "xb", "xb", "vdd", "vdd", "pfet_01v8_lvt", diode, SERVO_DIODE_L),
+        device_line("LOADA", "xa", "xa", "vdd", "vdd", "pfet_01v8_lvt", diode, DIODE_L),
+        device_line("LOADB", "xb", "xb", "vdd", "vdd", "pfet_01v8_lvt", diode, DIODE_L),
         device_line("SOURCE", "out", "xa", "vdd", "vdd", "pfet_01v8_lvt", width, length),
         device_line("TURN", "y", "xb", "vdd", "vdd", "pfet_01v8_lvt", width, length),
-        device_line("MIRROR", "y", "y", "vss", "vss", "nfet_01v8_lvt", width, length),
-        device_line("SINK", "out", "y", "vss", "vss", "nfet_01v8_lvt", width, length),
-        ".ends splitter_servo",
+        device_line("MIRROR", "ym", "y", "vss", "vss", "nfet_01v8_lvt", width, length),
+        device_line("MIRRORC", "y", "y", "ym", "vss", "nfet_01v8_lvt", *NFET_CASCODE),
+        device_line("SINK", "om", "y", "vss", "vss", "nfet_01v8_lvt", width, length),
+        device_line("SINKC", "out", "y", "om", "vss", "nfet_01v8_lvt", *NFET_CASCODE),
+        f".ends {name}",
     ])
 
 
@@ -103,10 +99,9 @@ class SplitterCell:
     w: float = 1.0  # um, unit
     l: float = 8.0
     ptat: Ptat = Ptat()
-    feed: int = 12  # pieces of R0's length from vdd to the first section's source
+    feed: int = 8  # pieces of R0's length from vdd to the first section's source
     margin: int = 8  # pieces across each section
-    servo_ratio: int = 40  # pair current over output current of a servo amplifier
-    servo_cap: tuple[float, float] = (20.0, 20.0)  # um, W and L of the capacitor on the gates of sections 2 and 3
+    servo_cap: tuple[float, float] = (20.0, 20.0)  # um, W and L of a capacitor on the gates of sections 2 and 3
     hold_cap: tuple[float, float] = (8.0, 16.0)  # um, on each sink gate
 
     ports = ("vdd", "vss", "sa", "sb", "oa", "ob", "code0", "code1", "code2", "code3", "ibias", "r4")
@@ -155,13 +150,14 @@ class SplitterCell:
         lines += ["XSERVO1 r1 s g1 vdd vss nbias splitter_servo",
                   "XSERVO2 r2 n1 g2 vdd vss nbias splitter_servo",
                   "XSERVO3 r3 n2 g3 vdd vss nbias splitter_servo"]
-        lines += [capacitor(f"CG{k}", f"g{k}", self.servo_cap) for k in (2, 3)]
+        # Section 3's source carries the least current and the most wiring, so its gate gets two.
+        lines += [capacitor(name, gate, self.servo_cap) for name, gate in (("CG2", "g2"), ("CG3A", "g3"), ("CG3B", "g3"))]
         # A pfet sink keeps its gate near the discard node, inside the amplifier's output range,
         # where an nfet sink would need a gate below the amplifier's common source.
         # A bleed from the bias keeps current in every discard node, which would otherwise float
         # while its section steers nothing to the discard.
         for k, output, size in ((1, "n1", SINK), (2, "n2", SINK), (3, "r4", SINK)):
-            lines += [f"XHOLD{k} {output} dis{k} k{k} vdd vss nbias splitter_amp",
+            lines += [f"XHOLD{k} {output} dis{k} k{k} vdd vss nbias splitter_hold",
                       device_line(f"SINK{k}", "vss", f"k{k}", f"dis{k}", "vdd", UNIT, *size),
                       device_line(f"BLEED{k}", f"dis{k}", "pbias", "vdd", "vdd", UNIT, 2, 8),
                       capacitor(f"CK{k}", f"k{k}", self.hold_cap)]
@@ -181,5 +177,6 @@ class SplitterCell:
         top += [f"XA sa oa {codes} r1 r2 r3 r4 vdd vss ibias pbias splitter_side",
                 f"XB sb ob {codes} r1 r2 r3 r4 vdd vss ibias pbias splitter_side",
                 f".ends {self.name}"]
-        parts = [amplifier(), servo_amplifier(self.servo_ratio), logic(), self.ptat.spice().rstrip(), self.side()]
+        parts = [amplifier("splitter_hold", 1, HOLD_OUTPUT), amplifier("splitter_servo", SERVO_RATIO, SERVO_OUTPUT),
+                 logic(), self.ptat.spice().rstrip(), self.side()]
         return "\n".join([*parts, *top]) + "\n"
