@@ -362,7 +362,7 @@ whole splitter within 7 ms at code 0.
        26.7%, about 130 mV at ``out``. A fixed correction in the OTA's mirrors cannot remove a
        random error of each part, and the error depends on the code.
      - major
-     - Open under ``unbuilt:trim:side_offset``: a per-part offset trim or chopped networks, with
+     - Open under ``unbuilt:bench:leakage``: a per-part offset trim or chopped networks, with
        a review of its own.
    * - C3
      - At sf, 0 C and 1.62 V the discard amplifier of section 3 ran out of swing (sink gate 18 mV

@@ -292,13 +292,14 @@ Mismatch
 --------
 
 CI's ``signoff run`` runs the bench over 40 fixed-seed mismatch samples at tt (the division
-mismatch row), and ``make mc SAMPLES=N`` runs N of them. The 40 samples read:
+mismatch row), and ``make mc SAMPLES=N`` runs N of them. The 40 samples of CI's run on the cell as
+it now stands read:
 
-- 3,840 errors (16 codes, 3 currents, 2 sides, 40 samples), 21% of them within 2%
-- a median error of 5.8% and a worst of 29.0% (sample 39)
-- at code 0, side A and 5 nA, an rms error of 8.3%, against about 10% from the cards at gm/Id of
+- 3,840 errors (16 codes, 3 currents, 2 sides, 40 samples), 16% of them within 2%
+- a median error of 6.2% and a worst of 25.5% (sample 34)
+- at code 0, side A and 5 nA, an rms error of 8.9%, against about 10% from the cards at gm/Id of
   27 /V (section 1's single output unit)
 
-These figures were read from the logs of one local ``signoff run`` with the bench's retry
-threshold at 20%. The threshold now stands at 50%, so that mismatch alone never triggers a
-second solve, and the figures were not run again.
+The second review read the sides 12 to 14% apart (1 sigma, 20 samples), about 130 mV at
+``out``. No size of unit in this form reaches the plan's 1%, so a per-part offset trim or chopped
+networks must be chosen. That is open under ``unbuilt:bench:leakage``.
