@@ -86,7 +86,7 @@ def deck(corner: Corner, code: int, wiring: float, cell: SplitterCell) -> str:
     if "splitter_side_probe\n" not in text.split(".subckt splitter_side_probe", 1)[0]:
         raise LoopError("side A is not the probed copy")
     # A false operating point, with the side far from its taps, is solved again by direct
-    # iteration, as the division bench does.
+    # iteration, which is slow but finds the true point.
     control = [".control", "op",
                "let away = abs(v(sa) - v(xdut.r1)) + abs(v(xdut.xa.n2) - v(xdut.r3))",
                f"if away > {FALSE_POINT:g}", f"option itl1={RETRY_ITERATIONS}", "op", "end"]
