@@ -90,6 +90,8 @@ Biases
 
 - Section sources sit at ``vdd`` - 0.15 V, - 0.27 V and - 0.39 V, and the last output drain at
   ``vdd`` - 0.51 V. That is 0.12 V across each section and 0.15 V for the feeding mirror.
+  The cell replaced these fixed steps by steps of about 4.6 UT from a PTAT string current
+  (see Schematic), because the bias review found 0.12 V too little when hot.
 - Each section's gate is servoed so that the section's source stays at its planned potential.
   Gates from replica units at the planned unit current give the same result at 0 and 27 C, but
   at ff_hot the p+ junction leakage adds to the deep sections' current, the sources rise, and
