@@ -8,13 +8,15 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from splitter import thermal_voltage  # noqa: E402
 
 from iguana_ladder import spice  # noqa: E402
 from iguana_ladder.blocks.ptat import NFET, Ptat  # noqa: E402
 from iguana_ladder.primitives.mos import device_line  # noqa: E402
 
-BOLTZMANN_OVER_Q = 8.617333e-5  # V/K
 TEMPS = (0, 27, 85, 100)
 BOTTOMS = (1.1, 1.3, 1.45)  # V, the string's bottom node
 MIDDLE = 1
@@ -35,10 +37,6 @@ RETRY = ".option gmin=1e-17 abstol=1e-17 reltol=1e-5 itl1=1000"
 
 Corner = spice.Corner
 CORNERS = spice.CORNERS
-
-
-def thermal_voltage(temp: float) -> float:
-    return BOLTZMANN_OVER_Q * (temp + 273.15)
 
 
 def header(corner: Corner, mismatch: bool = False) -> list[str]:

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 
 from ..primitives.mos import check_device, device_line, junctions
 from ..tech import snap
+
 PFET = "pfet_01v8_lvt"
 NFET = "nfet_01v8_lvt"
 SHEET = 2000.0  # ohm/sq of res_xhigh_po, before the kit's width correction
