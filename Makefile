@@ -3,7 +3,8 @@ BUILD ?= build
 SETUP := $(BUILD)/.setup
 
 .PHONY: all setup build test signoff clean study-well-forward doc-matching division-table division-bench mc \
-        study-splitter study-splitter-r2r study-splitter-headroom study-splitter-ptat study-splitter-loops
+        study-splitter study-splitter-r2r study-splitter-headroom study-splitter-ptat study-splitter-loops \
+        ota-sizing ota-bench ota-mismatch tau-table study-ota-junction
 
 all: build
 
@@ -35,12 +36,26 @@ division-table: $(SETUP)
 division-bench: $(SETUP)
 	$(PYTHON) -m iguana_ladder.benches benches/division.sp
 
+# The OTA's tail current comes from the kit's slope factors at tt, and the bench takes it from
+# the table that this writes.
+ota-sizing: $(SETUP)
+	$(PYTHON) -m iguana_ladder.sizing.ota --work $(BUILD)/sizing/ota
+
+ota-bench: $(SETUP)
+	$(PYTHON) -m iguana_ladder.ota_bench benches/ota.sp
+
+tau-table: $(SETUP)
+	$(PYTHON) -m iguana_ladder.sizing.tau
+
 # MISMATCH
 # Fixed-seed mismatch samples of the division bench at tt, on the schematic until the splitter is drawn.
 SAMPLES ?= 40
 
 mc: build
 	signoff sim signoff/integrator.toml division --schematic --corner tt --samples $(SAMPLES)
+
+ota-mismatch: build
+	signoff sim signoff/integrator.toml ota --schematic --corner tt --samples $(SAMPLES)
 
 doc-matching: build
 	signoff extract signoff/integrator.toml prim_mirror
@@ -86,3 +101,6 @@ study-splitter-ptat: $(SETUP)
 
 study-splitter-loops: $(SETUP)
 	$(PYTHON) studies/splitter_loops.py --out doc/splitter/loops.rst --work $(BUILD)/studies/loops --jobs $(STUDY_JOBS)
+
+study-ota-junction: $(SETUP)
+	$(PYTHON) studies/ota_junction.py --out doc/ota/junction.rst --work $(BUILD)/studies/ota_junction

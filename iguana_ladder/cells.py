@@ -1,3 +1,4 @@
+from .blocks.ota import OtaCell
 from .blocks.splitter import SplitterCell
 from .primitives.bulk_pair import BulkPair
 from .primitives.guard import GuardPair
@@ -33,5 +34,5 @@ def standalone_cells() -> dict:
 
 def blocks() -> dict:
     """Blocks of the integrator; those without a layout yet write only their schematic."""
-    cells = [SplitterCell()]
+    cells = [SplitterCell(), OtaCell()]
     return {cell.name: cell for cell in cells}
