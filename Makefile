@@ -4,7 +4,7 @@ SETUP := $(BUILD)/.setup
 
 .PHONY: all setup build test signoff clean study-well-forward doc-matching division-table division-bench mc \
         study-splitter study-splitter-r2r study-splitter-headroom study-splitter-ptat study-splitter-loops \
-        ota-sizing ota-bench ota-mismatch tau-table study-ota-junction
+        ota-sizing ota-bench ota-mismatch tau-table study-ota-junction study-ota-mismatch study-ota-corners
 
 all: build
 
@@ -104,3 +104,10 @@ study-splitter-loops: $(SETUP)
 
 study-ota-junction: $(SETUP)
 	$(PYTHON) studies/ota_junction.py --out doc/ota/junction.rst --work $(BUILD)/studies/ota_junction
+
+# Rewrites build/spice/ota.spice for each variant and puts the drawn cell back at the end.
+study-ota-mismatch: build
+	$(PYTHON) studies/ota_mismatch.py --out doc/ota/mismatch.rst --samples $(SAMPLES)
+
+study-ota-corners: build
+	$(PYTHON) studies/ota_corners.py --out doc/ota/corners.rst --work $(BUILD)/studies/ota_corners

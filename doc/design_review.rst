@@ -389,3 +389,82 @@ whole splitter within 7 ms at code 0.
 The reviewer also read about 290 nA of supply for the splitter, against 20 nA in the plan's
 supply table. The discard amplifiers' output branches now add about 60 nA to that (six branches
 of 10 nA, from their bias, not simulated). This is far under the 5 uA row.
+
+Review of the OTA
+-----------------
+
+One fresh reviewer saw only the specification, the plan and a written description of the
+slave OTA as first proposed (the device groups, their unit sizes and the bench's bias). It did
+not see the cell's netlist. It worked by hand from the kit's model cards and ran its own short
+ngspice decks on the kit's models. The OTA was changed afterwards, as the last column says, and
+the figures there come from the runs named in doc/ota_design.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 44 10 42
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, and the run that tests it
+   * - R1
+     - With ``out`` at 0 V at power-up the inputs sit near 0 V while the pair's sources sit
+       near 0.27 V. The input junctions then carry about 4.8 nA at ss and 85 C, and the net
+       output current was about -155 pA, which holds ``out`` down.
+     - critical
+     - Open under ``unbuilt:bench:startup`` and ``unbuilt:cell:shifter``. The shifter must keep
+       the wells inside the OTA's common-mode range, or a start-up clamp must precharge ``out``.
+       The start-up bench must run with the input junctions in the netlist.
+   * - R2
+     - With the sources held 20 mV under the wells, a well 200 mV under its source at 85 C
+       forward-biases the junction, and the linear range at tt and 85 C falls to about 340 mVpp.
+     - major
+     - The bench's gate line now holds the sources 3 UT under the common mode, so the reverse
+       bias grows with temperature. The range at tt and 85 C is now about 538 mVpp
+       (``make study-ota-corners``). The bias loop must keep this offset (``unbuilt:cell:gm_bias``).
+   * - R3
+     - The proposed tables had no junction areas on the input devices, so leakage into the
+       wells was not simulated.
+     - major
+     - Every device line of the cell carries its junction areas and perimeters, and the input
+       junction study runs with them (``make study-ota-junction``).
+   * - R4
+     - At ss and 0 C with the common mode at 0.6 V the gate line must sit near 0.1 V, and a
+       follower's shift can leave it no room at all.
+     - major
+     - Open under ``unbuilt:cell:gm_bias``. The junction study prints the gate line at every
+       point it runs, and the shifter must shift the wells up.
+   * - R5
+     - The proposed unit sizes gave about 17 mV (1 sigma) at ``out`` from the OTA's sides and
+       17% of the master's current error.
+     - major
+     - The groups were made larger. The outputs now differ by 0.90% (1 sigma, 40 samples at tt,
+       ``make ota-mismatch``). The master's sizing is open under ``unbuilt:cell:gm_bias``.
+   * - R6
+     - The master's outputs must copy the splitters' input conductance, about 3.1 to 4.2 nA/V
+       of output conductance.
+     - minor
+     - Open under ``unbuilt:cell:gm_bias``.
+   * - R7
+     - DIBL in the output chain gave a gain of 1.24 to 1.55 from the pair to the outputs.
+     - minor
+     - Cascodes on the nfet loads, mirrors and the pfet diodes. The bench's Gm is now within
+       4% of the sizing formula at tt.
+   * - R8
+     - Iq/Gm of 1.04 to 1.27 V gives about 5.85 nA of Iq at tt and 85 C once the loop has set
+       Gm, beyond the division bench's 4.5 to 5.5 nA.
+     - minor
+     - Not changed. With the bench's bias at tt and 85 C the OTA gives 4.78 nA of Iq at
+       4.22 nA/V (``make study-ota-corners``), so about 5.7 nA once the loop restores 5 nA/V.
+       The division bench's 4.5 to 5.5 nA must be widened to that when the loop is built
+       (``unbuilt:cell:gm_bias``).
+   * - R9
+     - 400 mV of differential input forward-biases one well by about 153 mV.
+     - minor
+     - With 3 UT of reverse bias, 200 mV of differential input leaves at most 18.9 mV of
+       forward bias at ss_cold and none at ff_hot (``make study-ota-junction``). The Gm bench's
+       400 mV each way goes further, and runs with the junctions in.
+
+The reviewer also found enough headroom at every corner, about 16 to 18 nA of supply for each
+OTA and internal poles in the kHz range. It did not run transients, the master loop,
+parasitics, or mismatch at ss or ff.

@@ -8,7 +8,11 @@ from .sizing.ota import read_tail_current
 COMMON_MODES = (0.6, 0.8, 1.0)  # V at the wells
 SPAN = 0.4  # V each way of the differential sweep
 STEP = 0.005  # V
-SOURCE_UNDER_WELL = 0.02  # V, where the replica holds an input device's source
+# UT, where the replica holds an input device's source under its well. The reverse bias grows
+# with temperature: at 85 C the junction of a well 200 mV under its source, with 20 mV of
+# reverse bias, took the tt linear range to 347 mVpp.
+SOURCE_UNDER_WELL = 3.0
+VOLT_PER_KELVIN = 8.617333e-5  # k / q
 OUTPUT_DROP = 0.11  # V under vdd, about 4.6 UT, where a splitter holds its input
 GATE_OVER_DRAIN = 0.3  # V, keeps the replica's input device saturated at every corner
 
@@ -17,13 +21,14 @@ def bias_lines(ota: OtaCell, tail_current: float) -> list[str]:
     """Bench bias of the slave OTA from the kit's devices and ideal sources.
 
     vctrl comes from a diode-connected copy of the tail. The gate line comes from a replica of
-    one side, whose input device has its source held just under the common mode and carries a
-    side's current, and whose gate diode carries the gate copy's share of it.
+    one side, whose input device has its source held SOURCE_UNDER_WELL thermal voltages under
+    the common mode and carries a side's current, and whose gate diode carries the gate copy's
+    share of it.
     """
     side = tail_current / (2 * (1 + ota.copy_ratio) + ota.bump_weight)
     lines = [f"ITAIL vctrl 0 {tail_current:.4g}"]
-    lines += [device_line(f"TAILCOPY{k}", "vctrl", "vctrl", "vdd", "vdd", PFET, *ota.tail) for k in range(ota.tail_units)]
-    lines += [f"VREPLICA xr cm {-SOURCE_UNDER_WELL:g}",
+    lines += ota.units("TAILCOPY", "vctrl", "vctrl", "vdd", "vdd", PFET, ota.tail, ota.tail_units, ota.tail_series)
+    lines += [f"BREPLICA xr cm V = {-SOURCE_UNDER_WELL * VOLT_PER_KELVIN:.6g} * (temper + 273.15)",
               *[device_line(f"INPUTCOPY{k}", "dr", "gr", "xr", "cm", PFET, *ota.input) for k in range(2)],
               f"IREPLICA dr 0 {side:.4g}",
               f"VSHIFT gr dr {GATE_OVER_DRAIN:g}",

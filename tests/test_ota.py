@@ -20,7 +20,7 @@ INPUTS = [round(-0.4 + STEP * k, 6) for k in range(161)]
 # SIZING
 
 def test_side_current_by_hand():
-    # 6 nA over two sides of 1.25 (gate copy of 1/4) and a bump of 5 / (2 x 4)
+    # 6 nA over two sides of 1.25 (gate copy of 1/4) and a bump of 20 / (2 x 16)
     assert side_current(6e-9, OtaCell()) == pytest.approx(6e-9 / 3.125, rel=1e-12)
 
 
@@ -105,9 +105,18 @@ def test_committed_bench_is_current():
 
 def test_bench_bias_copies_the_cell():
     deck = ota_deck(OtaCell(), 6e-9)
-    assert deck.count("XTAILCOPY") == OtaCell().tail_units
+    assert deck.count("XTAILCOPY") == OtaCell().tail_units * OtaCell().tail_series
     assert deck.count("alterparam cm=") == len(COMMON_MODES)
     assert "ITAIL vctrl 0 6e-09" in deck
+
+
+def test_replica_holds_the_source_three_thermal_voltages_under_the_well():
+    line = next(line for line in ota_deck(OtaCell(), 6e-9).splitlines() if line.startswith("BREPLICA"))
+    assert line.startswith("BREPLICA xr cm V = ")
+    slope = float(line.split("=")[1].split("*")[0])
+    # the source sits under the common mode, by 77.6 mV at 27 C and 92.6 mV at 85 C
+    assert slope * (27 + 273.15) == pytest.approx(-3 * sizing.thermal_voltage(27), rel=1e-4)
+    assert slope * (85 + 273.15) == pytest.approx(-0.0926, abs=1e-4)
 
 
 # LINEAR RANGE

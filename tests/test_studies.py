@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -5,6 +6,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "studies"))
 
+import ota_corners  # noqa: E402
+import ota_junction  # noqa: E402
+import ota_mismatch  # noqa: E402
 import splitter  # noqa: E402
 import splitter_headroom  # noqa: E402
 
@@ -97,3 +101,94 @@ def test_headroom_refuses_a_false_solution(monkeypatch, tmp_path, supply, fails)
             splitter_headroom.run(*args)
     else:
         assert splitter_headroom.run(*args)[15]["supply"] == supply
+
+
+# OTA INPUT JUNCTIONS
+
+def junction_results(first: float, second: float) -> dict:
+    found = {"supply_own": [8e-9], "supply_outputs": [9.6e-9]}
+    for cm in ota_junction.COMMON_MODES:
+        for diff in ota_junction.DIFFERENCES:
+            found[ota_junction.key("vg", cm, diff, "")] = [0.2]
+            for half, value in zip(ota_junction.HALVES, (first, second, -0.05, -0.05)):
+                found[ota_junction.key("vsw", cm, diff, half)] = [value]
+                found[ota_junction.key("ibs", cm, diff, half)] = [-1e-15]
+    return found
+
+
+@pytest.mark.parametrize("first, second", [(0.0999, 0.02), (0.02, 0.0999)])
+def test_junction_table_takes_the_most_forward_half_in_either_order(first, second):
+    text = ota_junction.table({"ff_hot": junction_results(first, second)})
+    assert "largest forward bias is 99.9 mV, under the 100 mV limit" in text
+
+
+def test_junction_table_just_past_the_limit():
+    text = ota_junction.table({"ss_cold": junction_results(0.1001, 0.02)})
+    assert "largest forward bias is 100.1 mV, over the 100 mV limit" in text
+
+
+def test_junction_keys_are_names_ngspice_can_echo():
+    assert ota_junction.key("vsw", 0.6, -0.2, "wa0") == "vsw_0d6_m0d2_wa0"
+    assert ota_junction.key("vg", 1.0, 0.2, "") == "vg_1d0_p0d2"
+
+
+def test_junction_table_says_so_when_every_junction_is_reverse_biased():
+    text = ota_junction.table({"ff_hot": junction_results(-0.04, -0.05)})
+    assert "no input junction is forward-biased, and the least reverse bias is 40.0 mV." in text
+
+
+# OTA MISMATCH AND CORNERS
+
+MISMATCH_LINE = ("ota tt mismatch: gm_na_per_v=4.7..4.9(sigma 0.04), "
+                 "side_error_pct=-1.9702..1.7257(sigma 0.897)")
+
+
+def fake_signoff(monkeypatch, stdout: str, code: int = 0):
+    done = subprocess.CompletedProcess([], code, stdout=stdout, stderr="")
+    monkeypatch.setattr(subprocess, "run", lambda *args, **kwargs: done)
+
+
+def test_mismatch_reads_the_side_error_line(monkeypatch, tmp_path):
+    monkeypatch.setattr(ota_mismatch, "NETLIST", tmp_path / "ota.spice")
+    fake_signoff(monkeypatch, "ota tt: side_error_pct=1e-05..2e-05\n" + MISMATCH_LINE + "\n")
+    assert ota_mismatch.sample(ota_mismatch.OtaCell(), 40) == (-1.9702, 1.7257, 0.897)
+
+
+@pytest.mark.parametrize("stdout, code", [("ota tt: side_error_pct=1e-05..2e-05\n", 0), (MISMATCH_LINE, 1),
+                                          (MISMATCH_LINE + "\n" + MISMATCH_LINE, 0)])
+def test_mismatch_without_one_good_line_fails(monkeypatch, tmp_path, stdout, code):
+    monkeypatch.setattr(ota_mismatch, "NETLIST", tmp_path / "ota.spice")
+    fake_signoff(monkeypatch, stdout, code)
+    with pytest.raises(RuntimeError, match="no single mismatch line"):
+        ota_mismatch.sample(ota_mismatch.OtaCell(), 40)
+
+
+def test_gate_area_of_the_drawn_ota_by_hand():
+    # tail and quiescent units 22 x 5 x 80, input halves 4 x 320, source, copy and bump units
+    # 80 x 2 x 40, gate diodes 2 x 160, nfet units 16 x 128 and their cascodes 16 x 8, pfet
+    # mirror units 16 x 5 x 100 and their cascodes 8 x 20, all in um2
+    assert ota_mismatch.area(ota_mismatch.OtaCell()) == pytest.approx(27136)
+
+
+def corner_run(tmp_path: Path, names: list[str]) -> Path:
+    runs = tmp_path / "runs"
+    (runs / "tt").mkdir(parents=True)
+    for name in names:
+        (runs / "tt" / name).write_text("v-sweep i(voa) i(vob)\n")
+    return runs
+
+
+def test_corner_sweeps_are_kept_in_common_mode_order(monkeypatch, tmp_path):
+    monkeypatch.setattr(ota_corners, "RUNS", corner_run(tmp_path, ["ota_cm1.0.txt", "ota_cm0.6.txt", "ota_cm0.8.txt"]))
+    fake_signoff(monkeypatch, "")
+    kept = ota_corners.sweep("tt", None, tmp_path / "keep")
+    assert [path.name for path in kept] == ["ota_cm0.6.txt", "ota_cm0.8.txt", "ota_cm1.0.txt"]
+
+
+@pytest.mark.parametrize("names, code", [(["ota_cm0.6.txt", "ota_cm0.8.txt"], 0),
+                                         (["ota_cm0.6.txt", "ota_cm0.8.txt", "ota_cm1.0.txt"], 1)])
+def test_corner_run_that_falls_short_fails(monkeypatch, tmp_path, names, code):
+    monkeypatch.setattr(ota_corners, "RUNS", corner_run(tmp_path, names))
+    fake_signoff(monkeypatch, "", code)
+    with pytest.raises(RuntimeError):
+        ota_corners.sweep("tt", "temp=85", tmp_path / "keep")

@@ -65,7 +65,9 @@ def gm(tail: float, ota: OtaCell, slopes: Slopes, ut: float) -> float:
 def operating_deck(ota: OtaCell, tail: float, corner_lines: str, celsius: float, vdd: float, cm: float) -> str:
     from ..ota_bench import bias_lines
     device = "msky130_fd_pr__"
-    probes = {"input": f"xdut.xwa0.{device}pfet_01v8_lvt", "source": f"xdut.xsa0.{device}pfet_01v8_lvt",
+    # In weak inversion every device of a string carries the string's gm / I, so the first one stands for it.
+    first = "_0" if ota.degeneration_series > 1 else ""
+    probes = {"input": f"xdut.xwa0.{device}pfet_01v8_lvt", "source": f"xdut.xsa0{first}.{device}pfet_01v8_lvt",
               "diode": f"xdut.xga.{device}nfet_01v8_lvt"}
     lines = ["* OTA operating point for its sizing", corner_lines, f".temp {celsius}",
              f".param vdd={vdd}", "VDD vdd 0 {vdd}", "VSS vss 0 0", f"VCM cm 0 {cm}",

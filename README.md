@@ -14,7 +14,7 @@ with typed fields that writes its SPICE subcircuit, its GDS (through `klayout.db
 
 Every primitive of the plan is built and signed off stand-alone. The splitter has a schematic,
 which CI's sign-off holds to the division rows through `benches/division.sp` until its layout
-exists. Everything else of the specification is listed in `signoff/pending`, which CI prints on
+exists. The slave OTA has a schematic too, held to the linear-range row through `benches/ota.sp`. Everything else of the specification is listed in `signoff/pending`, which CI prints on
 every run.
 
 | primitive | module | test cell | what it is |
@@ -56,6 +56,12 @@ sign-off does.
 `make division-bench` the division bench from that table. The splitter's schematic is built with
 the views (`iguana_ladder.blocks.splitter`), and `make mc SAMPLES=N` runs the division bench on
 it over N fixed-seed mismatch samples through `signoff sim`.
+
+For the OTA (`iguana_ladder.blocks.ota`, discussed in doc/ota_design.rst), `make ota-sizing`
+sets the tail current for 5 nA/V from the kit's slope factors, `make tau-table` prints tau of
+every code, and `make ota-bench` writes the Gm bench. `make ota-mismatch SAMPLES=N` runs that
+bench over N mismatch samples. `make study-ota-corners`, `make study-ota-junction` and
+`make study-ota-mismatch SAMPLES=N` write the tables under doc/ota/.
 
 ## Sign-off
 
