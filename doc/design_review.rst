@@ -439,7 +439,7 @@ the figures there come from the runs named in doc/ota_design.rst.
        17% of the master's current error.
      - major
      - The groups were made larger. The outputs now differ by 0.90% (1 sigma, 40 samples at tt,
-       ``make ota-mismatch``). The master's sizing is open under ``unbuilt:cell:gm_bias``.
+       ``make study-ota-mismatch``). The master's sizing is open under ``unbuilt:cell:gm_bias``.
    * - R6
      - The master's outputs must copy the splitters' input conductance, about 3.1 to 4.2 nA/V
        of output conductance.

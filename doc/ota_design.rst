@@ -189,12 +189,12 @@ master-slave loop's task. Iq follows the tail and stays between 4.75 and 5.08 nA
 Movement with common mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the gate line following the common mode, Gm moves by at most 0.6% between common modes
-of 0.6 and 1.0 V, at tt and 85 C, and by 0.1 to 0.4% at the three corners. The pair's source
-and gate then keep their places against the well, so the bulk's coupling (1 - 1/n) hardly
-changes. The design review of the integrator plan (finding 5) estimated 11% and 9% for a pair
-whose bias stays put while its wells move. The master must see the same common mode as the slave and build its
-gate line by the same rule, and then it follows the slave within that 0.6%. No run with the
+With the gate line following the common mode, Gm moves by at most 0.6% between common modes of
+0.6 and 1.0 V, at tt and 85 C, and by 0.1 to 0.4% at the three corners. The pair's source and
+gate then keep their places against the well, so the bulk's coupling (1 - 1/n) hardly changes.
+The design review of the integrator plan (finding 5) estimated 11% and 9% for a pair whose bias
+stays put while its wells move. The master must see the same common mode as the slave and build
+its gate line by the same rule, and then it follows the slave within that 0.6%. No run with the
 gate line held at one common mode's value has been made.
 
 Bench bias
@@ -231,27 +231,69 @@ Supply current
 --------------
 
 The junction study also reads the supply current at a common mode of 0.8 V with no input. The
-OTA draws 11.0 nA of its own at ss_cold and 11.7 nA at ff_hot (the tail and the two pfet
-mirror diodes), and sources 9.6 and 10.2 nA into the two outputs. The bench's copy of the tail
-is left out. The supply table of the integrator architecture (Budgets) gives each OTA 20 nA and the splitter inputs 5 nA a side,
-so the OTA's own current is under 60% of its share. At tt and 85 C the loop must raise the
-tail by about 19% (OTA review R8), which scales the own current to about 13 nA. That figure is
-scaled by hand and was not simulated.
+OTA draws 11.0 nA of its own at ss_cold and 11.7 nA at ff_hot (the tail and the two pfet mirror
+diodes), and sources 9.6 and 10.2 nA into the two outputs. The bench's copy of the tail is left
+out. The supply table of the integrator architecture (Budgets) gives each OTA 20 nA and the
+splitter inputs 5 nA a side, so the OTA's own current is under 60% of its share. At tt and 85 C
+the loop must raise the tail by about 19% (OTA review R8), which scales the own current to about
+13 nA. That figure is scaled by hand and was not simulated.
 
 Side error
 ----------
 
-``make ota-mismatch`` runs 40 mismatch samples of the Gm bench at tt. The outputs at rest differ
-by 0.90% (1 sigma) of Iq, with the worst sample at -1.97%. This meets the 1% (1 sigma) the OTA
-was sized for, and stands for about 9 mV at ``out``, since the offset is d x Iq / Gm. The
-splitter's own side error (12 to 14%) is far larger and is open under ``unbuilt:bench:leakage``.
-
-``make study-ota-mismatch`` gives each group four times its gate area in turn, at 40 samples
-each.
+``make study-ota-mismatch`` runs 40 mismatch samples of the Gm bench at tt for the cell as drawn
+and for variants that give one group four times its gate area. Its first row is the run that
+``make ota-mismatch SAMPLES=40`` makes.
 
 .. include:: ota/mismatch.rst
 
-MISMATCH SUMMARY
+As drawn, the outputs at rest differ by 0.90% of Iq (1 sigma), from -1.97 to +1.73%. This meets
+the 1% that the OTA was sized for, and stands for about 9 mV at ``out``, since the offset is
+d x Iq / Gm. The splitter's own side error (12 to 14%) is far larger and is open under
+``unbuilt:bench:leakage``.
+
+A budget worked by hand from the mismatch cards in the design review of the integrator plan
+(finding 8), 10.9 mV um for pfet_01v8_lvt and 5.5 mV um for nfet_01v8_lvt, with n = 1.3 in the
+mirrors and the slope factors of the sizing table, gives the shares below. No script makes it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - sigma of the Vt difference (mV)
+     - side error (% of Iq, 1 sigma)
+   * - quiescent sources
+     - 0.35
+     - 0.57
+   * - nfet load against nfet mirror, each side
+     - 0.34
+     - 0.64
+   * - pfet diode against pfet output, each side
+     - 0.35
+     - 0.65
+   * - input devices
+     - 0.61
+     - 0.22
+   * - source diodes
+     - 0.43
+     - 0.20
+   * - gate copies
+     - 0.86
+     - 0.28
+   * - gate diodes
+     - 0.62
+     - 0.22
+   * - all, in quadrature
+     -
+     - 1.17
+
+The budget reads 1.17%, 30% over the simulated 0.90%. It spreads the variance over the
+quiescent sources and the mirrors of both sides, about a quarter to a third each, so making one
+group four times larger should lower sigma by about a tenth. A 40-sample sigma is known to about
+11%, and a variant draws new samples, because the kit's mismatch follows the order of the
+devices in the netlist. The variants (0.86 to 1.12%) all lie within that of the drawn 0.90%, so
+the study cannot rank the groups at this count. Halving the side error would take about four
+times the area of every group in the budget.
 
 Open items
 ----------

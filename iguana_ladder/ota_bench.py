@@ -3,7 +3,7 @@ from pathlib import Path
 
 from .blocks.ota import NFET, PFET, OtaCell
 from .primitives.mos import device_line
-from .sizing.ota import read_tail_current
+from .sizing.ota import read_tail_current, side_current
 
 COMMON_MODES = (0.6, 0.8, 1.0)  # V at the wells
 SPAN = 0.4  # V each way of the differential sweep
@@ -25,7 +25,7 @@ def bias_lines(ota: OtaCell, tail_current: float) -> list[str]:
     the common mode and carries a side's current, and whose gate diode carries the gate copy's
     share of it.
     """
-    side = tail_current / (2 * (1 + ota.copy_ratio) + ota.bump_weight)
+    side = side_current(tail_current, ota)
     lines = [f"ITAIL vctrl 0 {tail_current:.4g}"]
     lines += ota.units("TAILCOPY", "vctrl", "vctrl", "vdd", "vdd", PFET, ota.tail, ota.tail_units, ota.tail_series)
     lines += [f"BREPLICA xr cm V = {-SOURCE_UNDER_WELL * VOLT_PER_KELVIN:.6g} * (temper + 273.15)",

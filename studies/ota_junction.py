@@ -31,11 +31,10 @@ def deck(corner, ota: OtaCell, tail: float) -> str:
                       f"echo {key('vg', cm, diff, '')} = $&v(vg)"]
             for half in HALVES:
                 side = half[1]
-                tag = f"{cm:.1f}_{diff:+.1f}_{half}"
                 lines += [f"let value = v(xdut.x{side}) - v(in{side})",
-                          f"echo vsw_{tag} = $&value".replace("+", "p").replace("-", "m", 1).replace(".", "d"),
+                          f"echo {key('vsw', cm, diff, half)} = $&value",
                           f"let value = @m.xdut.x{half}.msky130_fd_pr__pfet_01v8_lvt[ibs]",
-                          f"echo ibs_{tag} = $&value".replace("+", "p").replace("-", "m", 1).replace(".", "d")]
+                          f"echo {key('ibs', cm, diff, half)} = $&value"]
     # The bench's copy of the tail draws from vdd too, and the outputs' current belongs to the splitters.
     lines += ["alterparam cm=0.8", "alterparam diff=0", "reset", "op",
               f"let value = -i(VDD) - i(VOA) - i(VOB) - {tail:.4g}", "echo supply_own = $&value",

@@ -192,3 +192,9 @@ def test_corner_run_that_falls_short_fails(monkeypatch, tmp_path, names, code):
     fake_signoff(monkeypatch, "", code)
     with pytest.raises(RuntimeError):
         ota_corners.sweep("tt", "temp=85", tmp_path / "keep")
+
+
+def test_corner_run_that_misses_the_row_is_still_tabulated(monkeypatch, tmp_path):
+    monkeypatch.setattr(ota_corners, "RUNS", corner_run(tmp_path, ["ota_cm0.6.txt", "ota_cm0.8.txt", "ota_cm1.0.txt"]))
+    fake_signoff(monkeypatch, ota_corners.MISSED + ": 350.116 mVpp (at least 400) at tt temp=85.0\n", 1)
+    assert len(ota_corners.sweep("tt", "temp=85", tmp_path / "keep")) == 3
