@@ -3,7 +3,7 @@ from pathlib import Path
 
 from .blocks.ota import NFET, PFET, OtaCell
 from .primitives.mos import device_line
-from .sizing.ota import read_tail_current, side_current
+from .sizing.ota import BOLTZMANN, CHARGE, read_tail_current, side_current
 
 COMMON_MODES = (0.6, 0.8, 1.0)  # V at the wells
 SPAN = 0.4  # V each way of the differential sweep
@@ -12,7 +12,6 @@ STEP = 0.005  # V
 # with temperature: at 85 C the junction of a well 200 mV under its source, with 20 mV of
 # reverse bias, took the tt linear range to 347 mVpp.
 SOURCE_UNDER_WELL = 3.0
-VOLT_PER_KELVIN = 8.617333e-5  # k / q
 OUTPUT_DROP = 0.11  # V under vdd, about 4.6 UT, where a splitter holds its input
 GATE_OVER_DRAIN = 0.3  # V, keeps the replica's input device saturated at every corner
 
@@ -28,7 +27,7 @@ def bias_lines(ota: OtaCell, tail_current: float) -> list[str]:
     side = side_current(tail_current, ota)
     lines = [f"ITAIL vctrl 0 {tail_current:.4g}"]
     lines += ota.units("TAILCOPY", "vctrl", "vctrl", "vdd", "vdd", PFET, ota.tail, ota.tail_units, ota.tail_series)
-    lines += [f"BREPLICA xr cm V = {-SOURCE_UNDER_WELL * VOLT_PER_KELVIN:.6g} * (temper + 273.15)",
+    lines += [f"BREPLICA xr cm V = {-SOURCE_UNDER_WELL * BOLTZMANN / CHARGE:.6g} * (temper + 273.15)",
               *[device_line(f"INPUTCOPY{k}", "dr", "gr", "xr", "cm", PFET, *ota.input) for k in range(2)],
               f"IREPLICA dr 0 {side:.4g}",
               f"VSHIFT gr dr {GATE_OVER_DRAIN:g}",
