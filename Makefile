@@ -2,9 +2,10 @@ PYTHON ?= python3
 BUILD ?= build
 SETUP := $(BUILD)/.setup
 
-.PHONY: all setup build test signoff clean study-well-forward doc-matching division-table division-bench mc \
+.PHONY: all setup build test signoff clean study-well-forward doc-matching division-table division-start division-bench mc \
         study-splitter study-splitter-r2r study-splitter-headroom study-splitter-ptat study-splitter-loops \
-        ota-sizing ota-bench ota-mismatch tau-table study-ota-junction study-ota-mismatch study-ota-corners
+        ota-sizing ota-bench ota-mismatch tau-table study-ota-junction study-ota-mismatch study-ota-corners \
+        study-division-gmin
 
 all: build
 
@@ -33,8 +34,12 @@ signoff: build
 division-table: $(SETUP)
 	$(PYTHON) -m iguana_ladder.sizing.division iguana_ladder/sizing/division_table.csv
 
+# The bench's nodesets start from this operating point at tt.
+division-start: $(SETUP)
+	$(PYTHON) -m iguana_ladder.benches.division start --work $(BUILD)/sizing/division_start
+
 division-bench: $(SETUP)
-	$(PYTHON) -m iguana_ladder.benches benches/division.sp
+	$(PYTHON) -m iguana_ladder.benches.division deck benches/division.sp
 
 # The OTA's tail current comes from the kit's slope factors at tt, and the bench takes it from
 # the table that this writes.
@@ -42,7 +47,7 @@ ota-sizing: $(SETUP)
 	$(PYTHON) -m iguana_ladder.sizing.ota --work $(BUILD)/sizing/ota
 
 ota-bench: $(SETUP)
-	$(PYTHON) -m iguana_ladder.ota_bench benches/ota.sp
+	$(PYTHON) -m iguana_ladder.benches.ota benches/ota.sp
 
 tau-table: $(SETUP)
 	$(PYTHON) -m iguana_ladder.sizing.tau
@@ -101,6 +106,9 @@ study-splitter-ptat: $(SETUP)
 
 study-splitter-loops: $(SETUP)
 	$(PYTHON) studies/splitter_loops.py --out doc/splitter/loops.rst --work $(BUILD)/studies/loops --jobs $(STUDY_JOBS)
+
+study-division-gmin: $(SETUP)
+	$(PYTHON) studies/division_gmin.py --out doc/splitter/gmin.rst --work $(BUILD)/studies/division_gmin
 
 study-ota-junction: $(SETUP)
 	$(PYTHON) studies/ota_junction.py --out doc/ota/junction.rst --work $(BUILD)/studies/ota_junction

@@ -7,8 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from iguana_ladder.ota_bench import COMMON_MODES, SPAN  # noqa: E402
-from iguana_ladder.ota_figures import FILES, figures  # noqa: E402
+from iguana_ladder.benches.ota import COMMON_MODES, SPAN  # noqa: E402
+from iguana_ladder.benches.ota_figures import FILES, figures  # noqa: E402
 
 CONFIG = "signoff/integrator.toml"
 RUNS = ROOT / "build" / "signoff" / "integrator.sim.ota" / "spec" / "ota"

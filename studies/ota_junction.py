@@ -6,7 +6,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from iguana_ladder.blocks.ota import OtaCell  # noqa: E402
-from iguana_ladder.ota_bench import OUTPUT_DROP, bias_lines  # noqa: E402
+from iguana_ladder.sizing.ota import OUTPUT_DROP, bias_lines  # noqa: E402
 from iguana_ladder.sizing.ota import read_tail_current  # noqa: E402
 from iguana_ladder.spice import CORNERS, SpiceError, kit_corner, run  # noqa: E402
 

@@ -1,16 +1,22 @@
 import re
+import subprocess
 from fractions import Fraction
 from pathlib import Path
 
 import pytest
 
 from iguana_ladder import spice
-from iguana_ladder.benches import CURRENTS, TABLE, TableError, division_deck, error_expression, read_table
+from iguana_ladder.benches import division as bench
+from iguana_ladder.benches.division import (CURRENTS, START_NODES, FigureError, StartError, code_bit, division_deck,
+                                            error_expression, side_offset_expression)
 from iguana_ladder.blocks.ptat import resistor_length
 from iguana_ladder.blocks.splitter import SplitterCell
-from iguana_ladder.sizing.division import SPLITTER
+from iguana_ladder.sizing.division import SPLITTER, TABLE, TableError, read_table
 
-DECK = Path(__file__).resolve().parents[1] / "benches" / "division.sp"
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "division.sp"
+BASELINE = ROOT / "tests" / "cases" / "division_baseline.csv"
+AGREEMENT = 0.02  # percentage points between the bench and its recorded figures
 
 
 # DIVISION TABLE
@@ -49,11 +55,27 @@ def test_committed_bench_is_the_generated_one():
 def test_bench_prints_every_code_current_and_side():
     deck = division_deck()
     assert deck.count("echo error_pct = $&point") == 16 * len(CURRENTS) * 2
-    assert deck.count("\ndc VINPUT 4.5 5.5 0.5\n") == 16
-    assert deck.count("\nreset\n") == 16
+    assert deck.count("echo side_offset_mv = $&offset") == 16
+    assert deck.count("\ndc VINPUT 4.5 5.5 0.5 VWORD 0 15 1\n") == 1
+    assert deck.count("\n  reset\n") == 1 and deck.count("\nop\n") == 1
+    assert deck.count(".nodeset") == len(START_NODES) == deck.count("alterparam drop")
     assert "1360/7" not in deck and f"{float(Fraction(1360, 7)):.9g}" in deck
-    # no behavioural source drives the cell's inputs
-    assert not re.search(r"^B", deck, flags=re.M)
+    assert " m=" not in deck.lower()
+
+
+def test_code_bits_by_hand(tmp_path):
+    # each bit of the word at vdd or 0, with the word a little off the integer as a sweep can leave it
+    lines = ["* code bits", ".param vdd=1.8", "VWORD word 0 0", *[code_bit(bit) for bit in range(4)],
+             ".control", "dc VWORD -0.001 15.001 0.2"]
+    for word in range(16):
+        index = round((word + 0.001) / 0.2)
+        lines += [f"let bits = v(code0)[{index}] + 2 * v(code1)[{index}] + 4 * v(code2)[{index}] + 8 * v(code3)[{index}]",
+                  f"let swept = v(word)[{index}]", "echo word = $&swept", "echo bits = $&bits"]
+    lines += [".endc", ".end", ""]
+    found = spice.run("\n".join(lines), tmp_path)
+    for word, bits in zip(found["word"], found["bits"]):
+        assert bits == pytest.approx(1.8 * round(word), abs=1e-9)
+    assert sorted(round(word) for word in found["word"]) == list(range(16))
 
 
 def test_swept_error_figure_by_hand(tmp_path):
@@ -62,8 +84,8 @@ def test_swept_error_figure_by_hand(tmp_path):
     deck = "\n".join([
         "* swept error figure", "VINPUT input 0 5", "GOUT 0 n input 0 %.12e" % (1e-9 / float(ideal) * 1.02),
         "VOA n 0 0", ".control", "dc VINPUT 4.5 5.5 0.5",
-        f"let error = {error_expression('v(input) * 1e-09', 'A', ideal)}",
-        *[line for k in range(3) for line in (f"let point = error[{k}]", "echo error_pct = $&point")],
+        *[line for k in range(3) for line in (f"let point = {error_expression(f'v(input)[{k}] * 1e-09', 'A', ideal, k)}",
+                                              "echo error_pct = $&point")],
         ".endc", ".end", ""])
     found = spice.run(deck, tmp_path)["error_pct"]
     assert found == pytest.approx([1.960784] * 3, abs=1e-4)
@@ -83,6 +105,141 @@ def test_error_figure_by_hand(tmp_path, scale, expected):
     found = spice.one(spice.run(deck, tmp_path), "error_pct")
     assert found == pytest.approx(expected, abs=1e-4)
     assert (found > 2) == (expected > 2)
+
+
+# SIDE OFFSET
+
+def side_offset(tmp_path, first: float, second: float) -> float:
+    """The bench's side offset at 5 nA in, with side A dividing by first and side B by second."""
+    current = 5e-9
+    deck = "\n".join([
+        "* side offset of the division bench",
+        f"IOA 0 a {current / first:.12e}", "VOA a 0 0", f"IOB 0 b {current / second:.12e}", "VOB b 0 0",
+        ".control", "op", f"let offset = {side_offset_expression(current)}", "echo side_offset_mv = $&offset",
+        ".endc", ".end", ""])
+    return spice.one(spice.run(deck, tmp_path), "side_offset_mv")
+
+
+@pytest.mark.parametrize("first, second, expected", [(64, 65, 15.625), (65, 64, 15.384615)])
+def test_side_offset_by_hand(tmp_path, first, second, expected):
+    # 1000 mV x |D_B / D_A - 1| x 5 nA / 5 nA/V: 1000 / 64 one way, 1000 / 65 the other
+    assert side_offset(tmp_path, first, second) == pytest.approx(expected, abs=1e-4)
+
+
+@pytest.mark.parametrize("ratio, expected", [(1.0251, 25.1), (1.0249, 24.9), (1 / 1.0251, 24.485)])
+def test_side_offset_about_its_limit(tmp_path, ratio, expected):
+    found = side_offset(tmp_path, 100.0, 100.0 * ratio)
+    assert found == pytest.approx(expected, abs=1e-3)
+    assert (found > 25) == (expected > 25)
+
+
+# START VALUES
+
+def test_start_table_round_trip(tmp_path):
+    drops = {node: 0.1 + 0.01 * k for k, node in enumerate(START_NODES)}
+    bench.write_start(drops, tmp_path / "start.csv")
+    assert bench.read_start(tmp_path / "start.csv") == pytest.approx(drops)
+
+
+@pytest.mark.parametrize("old, new", [(r"^r4,.*\n", ""), (r"^(r4,.*\n)", r"\1\1"), (r"^r4,[0-9.]+", "r4,high"),
+                                      (r"^r4,[0-9.]+", "r4,2.5"), (r"^r4,", "nokit,")])
+def test_garbled_start_table_fails(tmp_path, old, new):
+    text = bench.START_TABLE.read_text()
+    garbled = re.sub(old, new, text, count=1, flags=re.M)
+    assert garbled != text
+    (tmp_path / "start.csv").write_text(garbled)
+    with pytest.raises(StartError):
+        bench.read_start(tmp_path / "start.csv")
+
+
+def test_missing_start_table_fails(tmp_path):
+    with pytest.raises(StartError, match="does not exist"):
+        bench.read_start(tmp_path / "start.csv")
+
+
+def test_committed_start_reproduces(tmp_path):
+    committed = bench.read_start()
+    found = bench.make_start(tmp_path)
+    assert found == pytest.approx(committed, abs=1e-4)
+
+
+# FIGURES
+
+def bench_log(errors: list[float], offsets: list[float]) -> str:
+    return "\n".join([f"error_pct = {value}" for value in errors] + [f"side_offset_mv = {value}" for value in offsets])
+
+
+def test_errors_by_point_in_the_printed_order():
+    errors = [float(k) for k in range(96)]
+    found = bench.errors_by_point(bench_log(errors, [1.0] * 16))
+    # code 5, side B, 5.5 nA is the sixth figure of code 5
+    assert found[(5, "B", 5.5)] == 35.0 and found[(0, "A", 4.5)] == 0.0 and found[(15, "B", 5.5)] == 95.0
+
+
+@pytest.mark.parametrize("log", [bench_log([0.1] * 95, [1.0] * 16), bench_log([0.1] * 97, [1.0] * 16),
+                                 bench_log([0.1] * 96, [1.0] * 16) + "\nerror_pct = nan", ""])
+def test_short_long_or_garbled_log_fails(log):
+    with pytest.raises(FigureError):
+        bench.errors_by_point(log)
+
+
+@pytest.mark.parametrize("log", [bench_log([0.1] * 96, [1.0] * 15), bench_log([0.1] * 96, [1.0] * 15) + "\nside_offset_mv ="])
+def test_missing_or_garbled_side_offset_fails(log):
+    with pytest.raises(FigureError):
+        bench.read_figures(log, "side_offset_mv", 16)
+
+
+def test_record_round_trip(tmp_path):
+    for k, corner in enumerate(bench.CORNERS):
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "run.log").write_text(bench_log([k + 0.001 * n for n in range(96)], [1.0] * 16))
+    bench.record(tmp_path, tmp_path / "record.csv", "signoff sim")
+    found = bench.read_record(tmp_path / "record.csv")
+    assert found[("ss_cold", 5, "B", 5.5)] == pytest.approx(1.035)
+    assert len(found) == 288
+
+
+def test_record_needs_every_corner(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "run.log").write_text(bench_log([0.1] * 96, [1.0] * 16))
+    with pytest.raises(FigureError, match="does not exist"):
+        bench.record(tmp_path, tmp_path / "record.csv", "signoff sim")
+
+
+@pytest.mark.parametrize("old, new", [(r"^tt,0,A,4\.5,.*\n", ""), (r"^(tt,0,A,4\.5,.*\n)", r"\1\1"),
+                                      (r"^tt,0,A,4\.5,[^\n]*", "tt,0,A,4.5,many"), (r"^tt,0,A,", "nokit,0,A,")])
+def test_garbled_record_fails(tmp_path, old, new):
+    text = BASELINE.read_text()
+    garbled = re.sub(old, new, text, count=1, flags=re.M)
+    assert garbled != text
+    (tmp_path / "record.csv").write_text(garbled)
+    with pytest.raises(FigureError):
+        bench.read_record(tmp_path / "record.csv")
+
+
+# AGAINST THE RECORDED FIGURES
+
+@pytest.fixture(scope="module")
+def corner_runs():
+    """The bench at the three corners through sign-off's simulator, as CI's sign-off runs it."""
+    out = ROOT / "build" / "tests" / "division"
+    subprocess.run(["signoff", "sim", "signoff/integrator.toml", "division", "--schematic", "--samples", "0",
+                    "--out", str(out)], cwd=ROOT, check=True, capture_output=True)
+    return {corner: (out / "spec" / "division" / corner / "run.log").read_text() for corner in bench.CORNERS}
+
+
+@pytest.mark.parametrize("corner", bench.CORNERS)
+def test_bench_agrees_with_the_recorded_figures(corner_runs, corner):
+    recorded = bench.read_record(BASELINE)
+    found = bench.errors_by_point(corner_runs[corner])
+    moved = {key: value - recorded[(corner, *key)] for key, value in found.items()}
+    worst = max(moved, key=lambda key: abs(moved[key]))
+    assert abs(moved[worst]) <= AGREEMENT, f"{corner}: code {worst[0]}, side {worst[1]}, {worst[2]} nA moved {moved[worst]:+.4f}"
+
+
+def test_typical_run_steps_nowhere(corner_runs):
+    assert "stepping failed" not in corner_runs["tt"]
+    assert not any("Transient op" in log for log in corner_runs.values())
 
 
 # SPLITTER SCHEMATIC

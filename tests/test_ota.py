@@ -4,10 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from iguana_ladder import ota_figures
+from iguana_ladder.benches import ota_figures
+from iguana_ladder.benches.ota import COMMON_MODES, ota_deck
+from iguana_ladder.benches.ota_figures import SweepError, figures, incremental_gm, linear_range, read_sweep
 from iguana_ladder.blocks.ota import OtaCell
-from iguana_ladder.ota_bench import COMMON_MODES, ota_deck
-from iguana_ladder.ota_figures import SweepError, figures, incremental_gm, linear_range, read_sweep
 from iguana_ladder.sizing import ota as sizing
 from iguana_ladder.sizing.ota import SizingError, Slopes, gm, side_current
 from iguana_ladder.sizing.tau import TauError, tau

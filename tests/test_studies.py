@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -6,6 +7,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "studies"))
 
+import division_gmin  # noqa: E402
+import division_timing  # noqa: E402
 import ota_corners  # noqa: E402
 import ota_junction  # noqa: E402
 import ota_mismatch  # noqa: E402
@@ -198,3 +201,44 @@ def test_corner_run_that_misses_the_row_is_still_tabulated(monkeypatch, tmp_path
     monkeypatch.setattr(ota_corners, "RUNS", corner_run(tmp_path, ["ota_cm0.6.txt", "ota_cm0.8.txt", "ota_cm1.0.txt"]))
     fake_signoff(monkeypatch, ota_corners.MISSED + ": 350.116 mVpp (at least 400) at tt temp=85.0\n", 1)
     assert len(ota_corners.sweep("tt", "temp=85", tmp_path / "keep")) == 3
+
+
+# DIVISION GMIN AND TIMING
+
+def gmin_results(base: dict[str, float], finer: dict[str, float]) -> dict:
+    return {division_gmin.GMIN: (base, {}), division_gmin.FINER: (finer, {})}
+
+
+@pytest.mark.parametrize("base, finer, expected", [
+    ({"a": 1000.0, "b": 1000.0}, {"a": 1001.0, "b": 999.0}, {"a": 0.1, "b": -0.1}),
+    ({"a": 1001.0, "b": 999.0}, {"a": 1000.0, "b": 1000.0}, {"a": -0.0999, "b": 0.1001}),
+])
+def test_gmin_change_by_hand(base, finer, expected):
+    # 1001 / 1000 is +0.1%; the other order is 1000 / 1001, -0.0999%
+    found = division_gmin.changes(gmin_results(base, finer))
+    assert found == pytest.approx(expected, abs=1e-4)
+
+
+def test_gmin_change_just_past_the_limit_fails(monkeypatch, tmp_path, capsys):
+    results = gmin_results({"a": 1000.0, "b": 1000.0}, {"a": 1000.0, "b": 1001.01})
+    monkeypatch.setattr(division_gmin, "measure", lambda gmin, work: results[gmin])
+    monkeypatch.setattr(division_gmin, "table", lambda results: "table\n")
+    monkeypatch.setattr(sys, "argv", ["division_gmin", "--out", str(tmp_path / "gmin.rst")])
+    with pytest.raises(SystemExit) as stop:
+        division_gmin.main()
+    assert stop.value.code == 1 and "0.101%" in capsys.readouterr().err
+
+
+def test_timing_needs_the_run_files(tmp_path):
+    (tmp_path / "spec" / "division" / "tt").mkdir(parents=True)
+    (tmp_path / "spec" / "division" / "tt" / "run.sp").write_text("* no cells\n")
+    with pytest.raises(FileNotFoundError):
+        division_timing.copy_run(tmp_path, "tt", tmp_path / "work")
+
+
+def test_timing_fails_on_a_run_that_prints_no_figure(tmp_path):
+    (tmp_path / "run.sp").write_text("* empty deck\nV1 a 0 1\nR1 a 0 1\n.control\nop\n.endc\n.end\n")
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / ".spiceinit").write_text("set num_threads=1\n")
+    with pytest.raises(RuntimeError):
+        division_timing.timed(tmp_path, tmp_path / "spice", sorted(os.sched_getaffinity(0))[0])

@@ -1,5 +1,9 @@
 from dataclasses import dataclass
 from fractions import Fraction
+from pathlib import Path
+
+TABLE = Path(__file__).resolve().parent / "division_table.csv"
+CODES = 16
 
 
 class NetworkError(ValueError):
@@ -200,9 +204,33 @@ def table_text(splitter: Splitter = SPLITTER) -> str:
     return "\n".join(lines) + "\n"
 
 
+class TableError(ValueError):
+    pass
+
+
+def read_table(path: Path = TABLE) -> list[Fraction]:
+    """The exact division of every code from the division table; a missing or garbled table fails."""
+    if not path.is_file():
+        raise TableError(f"{path} does not exist; run make division-table")
+    ratios = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split(",")
+        try:
+            code, ratio = int(fields[0]), Fraction(fields[1])
+        except (ValueError, IndexError, ZeroDivisionError):
+            raise TableError(f"{path}, line {number}: {line!r} is not a code and a fraction") from None
+        if code in ratios or ratio <= 1:
+            raise TableError(f"{path}, line {number}: code {code} is repeated or divides by {ratio}")
+        ratios[code] = ratio
+    if sorted(ratios) != list(range(CODES)):
+        raise TableError(f"{path} holds codes {sorted(ratios)}, not 0 to {CODES - 1}")
+    return [ratios[code] for code in range(CODES)]
+
+
 def main() -> None:
     import argparse
-    from pathlib import Path
 
     parser = argparse.ArgumentParser(description="Write the splitter's division table.")
     parser.add_argument("out", type=Path)

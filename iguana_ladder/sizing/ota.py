@@ -3,7 +3,8 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..blocks.ota import OtaCell
+from ..blocks.ota import NFET, PFET, OtaCell
+from ..primitives.mos import device_line
 
 TABLE = Path(__file__).resolve().parent / "ota_sizing.csv"
 TARGET = 5e-9  # A/V, the reference paper's Gm
@@ -12,6 +13,13 @@ CHARGE = 1.602176634e-19
 START = 5.5e-9  # A, tail current of the first operating point
 PASSES = 3
 FIELDS = ("input_n", "source_n", "diode_n", "thermal_voltage", "tail_current", "gm")
+
+# UT, where the replica holds an input device's source under its well. The reverse bias grows
+# with temperature: at 85 C the junction of a well 200 mV under its source, with 20 mV of
+# reverse bias, took the tt linear range to 347 mVpp.
+SOURCE_UNDER_WELL = 3.0
+OUTPUT_DROP = 0.11  # V under vdd, about 4.6 UT, where a splitter holds its input
+GATE_OVER_DRAIN = 0.3  # V, keeps the replica's input device saturated at every corner
 
 
 class SizingError(ValueError):
@@ -60,10 +68,33 @@ def gm(tail: float, ota: OtaCell, slopes: Slopes, ut: float) -> float:
     return (1 - kappa) * side_current(tail, ota) / ut / feedback
 
 
+# BENCH BIAS
+
+def bias_lines(ota: OtaCell, tail_current: float) -> list[str]:
+    """Bench bias of the slave OTA from the kit's devices and ideal sources.
+
+    vctrl comes from a diode-connected copy of the tail. The gate line comes from a replica of
+    one side, whose input device has its source held SOURCE_UNDER_WELL thermal voltages under
+    the common mode and carries a side's current, and whose gate diode carries the gate copy's
+    share of it.
+    """
+    side = side_current(tail_current, ota)
+    lines = [f"ITAIL vctrl 0 {tail_current:.4g}"]
+    lines += ota.units("TAILCOPY", "vctrl", "vctrl", "vdd", "vdd", PFET, ota.tail, ota.tail_units, ota.tail_series)
+    lines += [f"BREPLICA xr cm V = {-SOURCE_UNDER_WELL * BOLTZMANN / CHARGE:.6g} * (temper + 273.15)",
+              *[device_line(f"INPUTCOPY{k}", "dr", "gr", "xr", "cm", PFET, *ota.input) for k in range(2)],
+              f"IREPLICA dr 0 {side:.4g}",
+              f"VSHIFT gr dr {GATE_OVER_DRAIN:g}",
+              "EGATE grc 0 gr 0 1",
+              device_line("DIODECOPY", "grc", "grc", "vgr", "vss", NFET, *ota.gate_diode),
+              f"IDIODE vgr 0 {side * ota.copy_ratio:.4g}",
+              "ELINE vg 0 vgr 0 1"]
+    return lines
+
+
 # OPERATING POINT
 
 def operating_deck(ota: OtaCell, tail: float, corner_lines: str, celsius: float, vdd: float, cm: float) -> str:
-    from ..ota_bench import bias_lines
     device = "msky130_fd_pr__"
     # In weak inversion every device of a string carries the string's gm / I, so the first one stands for it.
     first = "_0" if ota.degeneration_series > 1 else ""
@@ -72,7 +103,7 @@ def operating_deck(ota: OtaCell, tail: float, corner_lines: str, celsius: float,
     lines = ["* OTA operating point for its sizing", corner_lines, f".temp {celsius}",
              f".param vdd={vdd}", "VDD vdd 0 {vdd}", "VSS vss 0 0", f"VCM cm 0 {cm}",
              "EINA ina cm 0 0 0", "EINB inb cm 0 0 0", *bias_lines(ota, tail),
-             f"VOA oa 0 {vdd - 0.11:g}", f"VOB ob 0 {vdd - 0.11:g}",
+             f"VOA oa 0 {vdd - OUTPUT_DROP:g}", f"VOB ob 0 {vdd - OUTPUT_DROP:g}",
              ota.spice().rstrip(), "Xdut vdd vss ina inb vctrl vg oa ob ota",
              ".option gmin=1e-15 abstol=1e-16 reltol=1e-5", ".control", "op"]
     for name, path in probes.items():

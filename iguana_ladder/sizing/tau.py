@@ -2,7 +2,7 @@ import argparse
 import math
 from fractions import Fraction
 
-from ..benches import read_table
+from .division import read_table
 
 CAPACITANCE = 17e-12  # F, the drawn MIM array
 GM = 5e-9  # A/V, the OTA's

@@ -52,10 +52,12 @@ for the splitter `make study-splitter-r2r`, `make study-splitter`, `make study-s
 `make study-splitter-ptat` and `make study-splitter-loops`, which write the tables under
 doc/splitter/ that doc/splitter_study.rst discusses. They run ngspice in its HSPICE mode, as
 sign-off does.
-`make division-table` writes the splitter's exact division table from its unit counts, and
-`make division-bench` the division bench from that table. The splitter's schematic is built with
+`make division-table` writes the splitter's exact division table from its unit counts,
+`make division-start` the start values of the division bench from an operating point at tt, and
+`make division-bench` the division bench from both (doc/division_bench.rst). The splitter's schematic is built with
 the views (`iguana_ladder.blocks.splitter`), and `make mc SAMPLES=N` runs the division bench on
-it over N fixed-seed mismatch samples through `signoff sim`.
+it over N fixed-seed mismatch samples through `signoff sim`. `make study-division-gmin` runs the
+bench at two gmin values, and `studies/division_timing.py` times its runs.
 
 For the OTA (`iguana_ladder.blocks.ota`, discussed in doc/ota_design.rst), `make ota-sizing`
 sets the tail current for 5 nA/V from the kit's slope factors, `make tau-table` prints tau of
@@ -74,7 +76,8 @@ While rows of the specification stand in `signoff/pending` the last line reads S
 ## Layout
 
 ```
-iguana_ladder/      tech table, geometry helpers, primitives, sizing, view writer
+iguana_ladder/      tech table, geometry helpers, primitives, blocks, sizing, bench writers, view writer
+benches/            the decks that sign-off runs, generated from iguana_ladder/benches
 signoff/            sign-off configuration, the specification's limits, the pending list
 studies/            ngspice decks behind the figures quoted in doc/
 tests/              pytest cases; faults/ holds the patches that sign-off plants
