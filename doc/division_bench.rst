@@ -104,3 +104,11 @@ sides' difference alone would cause. The stretch row ``side_offset`` (at most 25
 from the same 40 samples as ``division_mismatch``. In the ``signoff sim`` run above it reads
 0.0094 to 0.098 mV at tt without mismatch and up to 369 mV over the 40 samples (sample 22), with
 534 of 640 values over 25 mV. This is the baseline of the side-matching study.
+
+Sign-off on two cores
+---------------------
+
+``taskset -c 0,1 signoff run signoff/integrator.toml`` on a clean clone of commit a99c4a4, after
+``make build``, took 318 s of wall time and ended SIGNOFF OPEN with every failed item on the
+pending list. The spec group, whose division and OTA benches run at three corners and over 40
+mismatch samples each, took 311 s of it.
