@@ -6,9 +6,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from iguana_ladder.benches.division import CURRENTS, GMIN, division_deck, errors_by_point  # noqa: E402
-from iguana_ladder.blocks.splitter import SplitterCell  # noqa: E402
-from iguana_ladder.spice import CORNERS, kit_corner, one, run  # noqa: E402
+from iguana_ladder.benches.division import CURRENTS, GMIN, division_deck, errors_by_point, typical_deck  # noqa: E402
+from iguana_ladder.spice import one, run  # noqa: E402
 
 CODE = 15
 POINT = CODE * len(CURRENTS)  # the lowest current of code 15 in the bench's sweep
@@ -17,19 +16,18 @@ LIMIT = 0.1  # % of the ratio
 
 
 def deck(gmin: float) -> str:
-    corner = CORNERS[0]
     title, body = division_deck(gmin=gmin).split("\n", 1)
     body = body.replace(".endc", "\n".join(
         [f"let ratio = v(input)[{POINT}] * 1e-09 / abs(i(VO{side})[{POINT}])\necho ratio_{side.lower()} = $&ratio"
          for side in "AB"]) + "\n.endc")
-    return "\n".join([title, kit_corner(corner.process, corner.passives), f".temp {corner.temp}",
-                      f".param vdd={corner.vdd}", SplitterCell().spice(), body])
+    return typical_deck(title, body)
 
 
 def measure(gmin: float, work: Path) -> tuple[dict[str, float], dict]:
-    found = run(deck(gmin), work / f"gmin_{gmin:g}")
+    folder = work / f"gmin_{gmin:g}"
+    found = run(deck(gmin), folder)
     ratios = {side: one(found, f"ratio_{side}") for side in "ab"}
-    log = (work / f"gmin_{gmin:g}" / "run.log").read_text()
+    log = (folder / "run.log").read_text()
     return ratios, errors_by_point(log)
 
 

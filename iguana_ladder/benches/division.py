@@ -16,7 +16,7 @@ NANO = 1e-9
 GMIN = 1e-17  # S
 MOVED = 1e-3  # V, the sum of the start nodes' moves from the table that calls for new nodesets
 SIDES = "AB"
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = tuple(corner.name for corner in spice.CORNERS)
 
 # The loop nodes that every point starts from. Fewer fail to converge at some code, and each
 # one more costs ngspice a scan of the whole matrix in every iteration that holds it.
@@ -181,13 +181,16 @@ def start_deck() -> str:
     return "\n".join(lines)
 
 
+def typical_deck(title: str, body: str) -> str:
+    """A bench body with the kit's models at tt, 27 C and 1.8 V and the splitter's schematic."""
+    corner = spice.CORNERS[0]
+    return "\n".join([title, spice.kit_corner(corner.process, corner.passives), f".temp {corner.temp}",
+                      f".param vdd={corner.vdd}", SplitterCell().spice(), body])
+
+
 def make_start(work: Path) -> dict[str, float]:
     """Drops below vdd of the start nodes from an operating point at tt, code 0 and 5 nA."""
-    corner = spice.CORNERS[0]
-    deck = "\n".join(["* start values of the division bench", spice.kit_corner(corner.process, corner.passives),
-                      f".temp {corner.temp}",
-                      f".param vdd={corner.vdd}", SplitterCell().spice(), start_deck()])
-    found = spice.run(deck, work, "division_start")
+    found = spice.run(typical_deck("* start values of the division bench", start_deck()), work, "division_start")
     return {node: spice.one(found, f"drop{k}") for k, node in enumerate(START_NODES)}
 
 
