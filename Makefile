@@ -5,7 +5,7 @@ SETUP := $(BUILD)/.setup
 .PHONY: all setup build test signoff clean study-well-forward doc-matching division-table division-start division-bench mc \
         study-splitter study-splitter-r2r study-splitter-headroom study-splitter-ptat study-splitter-loops \
         ota-sizing ota-bench ota-mismatch tau-table study-ota-junction study-ota-mismatch study-ota-corners \
-        study-division-gmin
+        study-division-gmin study-side-matching study-side-trim study-side-chop study-side-leakage
 
 all: build
 
@@ -119,3 +119,20 @@ study-ota-mismatch: build
 
 study-ota-corners: build
 	$(PYTHON) studies/ota_corners.py --out doc/ota/corners.rst --work $(BUILD)/studies/ota_corners
+
+# SIDE MATCHING
+# Outside CI. The budget runs 200 fixed-seed samples of the side path with one device group's
+# mismatch on at a time; the other three run each candidate's deciding cases.
+SIDE_SAMPLES ?= 200
+
+study-side-matching: $(SETUP)
+	$(PYTHON) studies/side_budget.py --out doc/side_matching/budget.rst --work $(BUILD)/studies/side_budget --samples $(SIDE_SAMPLES) --jobs $(STUDY_JOBS)
+
+study-side-trim: $(SETUP)
+	$(PYTHON) studies/side_trim.py --out doc/side_matching/trim.rst --work $(BUILD)/studies/side_trim --jobs $(STUDY_JOBS)
+
+study-side-chop: $(SETUP)
+	$(PYTHON) studies/side_chop.py --out doc/side_matching/chop.rst --work $(BUILD)/studies/side_chop --jobs $(STUDY_JOBS)
+
+study-side-leakage: $(SETUP)
+	$(PYTHON) studies/side_leakage.py --out doc/side_matching/leakage.rst --work $(BUILD)/studies/side_leakage --jobs $(STUDY_JOBS)

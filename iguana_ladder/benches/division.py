@@ -132,6 +132,21 @@ def bench_lines(drops: dict[str, float] | None, gmin: float = GMIN) -> list[str]
     return lines
 
 
+def restart_lines(drops: dict[str, float]) -> list[str]:
+    """A first operating point, and new nodesets from it where the start nodes have moved."""
+    lines = [
+        "* Mismatch and the corners move the loop nodes by a few mV, which rails an amplifier while",
+        "* its neighbours are held. Where they have moved, the first operating point's drops go into",
+        "* the nodesets through a reset, which keeps the run's mismatch.",
+        "op",
+        "let moved = 0",
+    ]
+    for k, node in enumerate(START_NODES):
+        lines += [f"let drop{k} = v(vdd) - v({node})", f"let moved = moved + abs(drop{k} - {drops[node]:.6f})"]
+    return lines + [f"if moved > {MOVED:g}", *[f"  alterparam drop{k} = $&drop{k}" for k in range(len(START_NODES))],
+                    "  reset", "end"]
+
+
 def division_deck(table: list[Fraction] | None = None, drops: dict[str, float] | None = None,
                   gmin: float = GMIN) -> str:
     """The division bench: 16 codes at three input currents, both sides, error against the exact
@@ -148,16 +163,10 @@ def division_deck(table: list[Fraction] | None = None, drops: dict[str, float] |
         *bench_lines(drops, gmin),
         ".control",
         "",
-        "* Mismatch and the corners move the loop nodes by a few mV, which rails an amplifier while",
-        "* its neighbours are held. Where they have moved, the first operating point's drops go into",
-        "* the nodesets through a reset, which keeps the run's mismatch.",
-        "op",
-        "let moved = 0",
+        *restart_lines(drops),
+        "",
+        f"dc VINPUT {low:g} {high:g} {step:g} VWORD 0 {CODES - 1} 1",
     ]
-    for k, node in enumerate(START_NODES):
-        lines += [f"let drop{k} = v(vdd) - v({node})", f"let moved = moved + abs(drop{k} - {drops[node]:.6f})"]
-    lines += [f"if moved > {MOVED:g}", *[f"  alterparam drop{k} = $&drop{k}" for k in range(len(START_NODES))],
-              "  reset", "end", "", f"dc VINPUT {low:g} {high:g} {step:g} VWORD 0 {CODES - 1} 1"]
 
     for code, ideal in enumerate(table):
         for side in SIDES:
