@@ -100,6 +100,7 @@ class Run:
     temp: float | None = None  # C, the corner's when None
     seed: int | None = None  # no mismatch when None
     groups: frozenset[str] | None = None  # groups with mismatch, all when None
+    currents: tuple[float, float] = CURRENTS  # A into each side, the lower first
 
     @property
     def celsius(self) -> float:
@@ -107,7 +108,7 @@ class Run:
 
 
 def deck(run: Run, drops: dict[str, float] | None = None) -> str:
-    """Both splitter sides and side B's mirror at codes 0 and 15 and at both common-mode currents."""
+    """Both splitter sides and side B's mirror at codes 0 and 15 and at the run's two input currents."""
     drops = read_start() if drops is None else drops
     mismatch = run.seed is not None
     netlist = with_mismatch(SplitterCell().spice() + mirror_spice() + "\n", run.groups if mismatch else None)
@@ -117,7 +118,9 @@ def deck(run: Run, drops: dict[str, float] | None = None) -> str:
         lines.append(f".option seed={run.seed}")
     lines += [f".temp {run.celsius:g}", f".param vdd={run.corner.vdd}", netlist,
               *bench_lines(drops), *mirror_lines(), ".control", *restart_lines(drops), ""]
-    low, high = CURRENTS[0] / NANO, CURRENTS[1] / NANO
+    low, high = (current / NANO for current in run.currents)
+    if not 0 < low < high:
+        raise PathError(f"input currents {run.currents} must be positive and rising")
     lines.append(f"dc VINPUT {low:g} {high:g} {high - low:g} VWORD {CODES[0]} {CODES[1]} {CODES[1] - CODES[0]}")
     for point in range(len(CODES) * len(CURRENTS)):
         lines += [f"let value = abs(i(VOA)[{point}]) * 1e12", "echo side_a_pa = $&value",
@@ -154,7 +157,7 @@ class Point:
         return 1000 * self.path_error * self.current / gm
 
 
-def points(text: str) -> list[Point]:
+def points(text: str, currents: tuple[float, float] = CURRENTS) -> list[Point]:
     """The four points of a run's log, code-major; a missing, extra or garbled figure fails."""
     try:
         found = spice.figures(text)
@@ -170,16 +173,19 @@ def points(text: str) -> list[Point]:
         a, b, m = (column[k] for column in columns)
         if min(a, b, m) <= 0 or not all(math.isfinite(value) for value in (a, b, m)):
             raise PathError(f"point {k} holds a current that is not positive: {a}, {b}, {m} pA")
-        result.append(Point(CODES[k // len(CURRENTS)], CURRENTS[k % len(CURRENTS)], a, b, m))
+        result.append(Point(CODES[k // len(currents)], currents[k % len(currents)], a, b, m))
     return result
 
 
 def run_points(run: Run, work: Path) -> list[Point]:
-    folder = work / f"{run.corner.name}_{run.celsius:g}C" / ("nominal" if run.seed is None else f"seed{run.seed}")
+    folder = work / f"{run.corner.name}_{run.celsius:g}C"
+    if run.currents != CURRENTS:
+        folder = folder / "_".join(f"{current / NANO:g}nA" for current in run.currents)
+    folder = folder / ("nominal" if run.seed is None else f"seed{run.seed}")
     if run.groups is not None:
         folder = folder / ("_".join(sorted(run.groups)) or "none")
     spice.run(deck(run), folder)
-    return points((folder / "run.log").read_text())
+    return points((folder / "run.log").read_text(), run.currents)
 
 
 def ideal(code: int) -> float:
