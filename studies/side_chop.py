@@ -275,8 +275,9 @@ def document(results: dict, seconds: dict, stages: list[str], failures: list[str
             f"{value:+.2f} mV at code {code}" for code, value in sorted(path_offsets.items()))
             + " at 5 nA (its side A current less its mirror's, referred to the input as here), which phase 1 "
             "held must repeat, because the sample's draws reach the splitter and the mirror in the same order "
-            "in both benches. The side-path bench's own offset_mv divides by the mirror's current instead of "
-            "I_cm / D, so it reads about 10% higher for this sample."]
+            "in both benches. The side-path bench's own offset_mv refers the current to the input through "
+            "the mean of the two paths' own ratios instead of the ideal D, which is the input that nulls out when "
+            "each side follows its own ratio, so it differs from these figures by the sample's mean side error."]
     text += [""]
     text += ["Switch charge and ripple", "------------------------", "",
              f"The charge of a swap is the integral of the current over {chop.WINDOW * 1e6:g} us from the start of "

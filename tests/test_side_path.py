@@ -101,21 +101,33 @@ def test_temperature_defaults_to_the_corner():
 # FIGURES
 
 def test_figures_by_hand():
+    # 1 pA left at out from a mean of 100.5 pA, at 5 nA and 5 nA/V: 2 x 1 / 201 x 1 V
     larger_a = Point(0, 5e-9, side_a=101.0, side_b=100.0, mirror=100.0)
     assert larger_a.split_error == pytest.approx(0.01)
     assert larger_a.mirror_error == pytest.approx(0.0)
-    assert larger_a.offset_mv() == pytest.approx(10.0)
-    assert Point(0, 2.1e-9, 101.0, 100.0, 100.0).offset_mv() == pytest.approx(4.2)
+    assert larger_a.offset_mv() == pytest.approx(9.950249, rel=1e-6)
+    assert Point(0, 2.1e-9, 101.0, 100.0, 100.0).offset_mv() == pytest.approx(4.179104, rel=1e-6)
 
-    # the mirror sinking more pulls out down, by the ratio to the mirror's current
+    # the mirror sinking more pulls out down by the same amount
     larger_mirror = Point(15, 5e-9, side_a=100.0, side_b=100.0, mirror=101.0)
     assert larger_mirror.mirror_error == pytest.approx(0.01)
-    assert larger_mirror.offset_mv() == pytest.approx(-1000 * (1 / 101) * 1.0, rel=1e-9)
+    assert larger_mirror.offset_mv() == pytest.approx(-9.950249, rel=1e-6)
+
+
+def test_offset_is_the_input_that_nulls_out():
+    """Each side's output follows its input by its own ratio, so the OTA's differential current
+    v Gm / 2 on each side must cancel the current left at out."""
+    d_a, d_b, current, gm = 64 * 0.8, 64.0, 5e-9, 5e-9
+    point = Point(0, current, current / d_a * 1e12, current / d_b * 1e12, current / d_b * 1e12)
+    v = -point.offset_mv() / 1000
+    left = (current + gm * v / 2) / d_a - (current - gm * v / 2) / d_b
+    assert left == pytest.approx(0.0, abs=1e-25)
 
 
 def test_a_point_just_past_25_mv():
-    assert Point(0, 5e-9, 102.51, 100.0, 100.0).offset_mv() > 25
-    assert Point(0, 5e-9, 102.49, 100.0, 100.0).offset_mv() < 25
+    # 25 mV at 5 nA is a path error of 2.5316%
+    assert Point(0, 5e-9, 102.54, 100.0, 100.0).offset_mv() > 25
+    assert Point(0, 5e-9, 102.52, 100.0, 100.0).offset_mv() < 25
 
 
 def test_points_are_read_code_major():

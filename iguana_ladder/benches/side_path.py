@@ -153,8 +153,12 @@ class Point:
         return self.side_a / self.mirror - 1
 
     def offset_mv(self, gm: float = OTA_GM) -> float:
-        """Offset at out of the path's error alone, 1000 (I_A / I_M - 1) I_cm / Gm; out rises when A is larger."""
-        return 1000 * self.path_error * self.current / gm
+        """Offset at out of the path's error alone, in mV; out rises when A is larger.
+
+        The OTA's differential current reaches out through each side's own ratio, so the input
+        that nulls the current at out is 2 (I_A - I_M) / (I_A + I_M) I_cm / Gm.
+        """
+        return 1000 * 2 * (self.side_a - self.mirror) / (self.side_a + self.mirror) * self.current / gm
 
 
 def points(text: str, currents: tuple[float, float] = CURRENTS) -> list[Point]:

@@ -23,7 +23,7 @@ class OtaCell:
     tail: tuple[float, float] = (4.0, 20.0)  # um, W and L of each device of a tail unit
     tail_series: int = 5
     tail_units: int = 12
-    quiescent_units: int = 5  # tail units into each output
+    quiescent_units: int = 5  # tail units into each output, none allowed
     degeneration: tuple[float, float] = (2.0, 20.0)  # um, each device of a degeneration unit
     degeneration_series: int = 2
     source_units: int = 16
@@ -44,11 +44,13 @@ class OtaCell:
     def __post_init__(self):
         if self.copy_units >= self.source_units:
             raise ValueError("the gate copy must carry less than its source diode")
-        for count in (self.tail_units, self.quiescent_units, self.source_units, self.copy_units,
+        for count in (self.tail_units, self.source_units, self.copy_units,
                       self.bump_units, self.load_units, self.mirror_units, self.tail_series,
                       self.degeneration_series, self.mirror_series):
             if count < 1:
                 raise ValueError("every device needs at least one unit")
+        if self.quiescent_units < 0:
+            raise ValueError("the quiescent sources can't have fewer than no units")
 
     @property
     def copy_ratio(self) -> float:
