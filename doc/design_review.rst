@@ -468,3 +468,73 @@ the figures there come from the runs named in doc/ota_design.rst.
 The reviewer also found enough headroom at every corner, about 16 to 18 nA of supply for each
 OTA and internal poles in the kHz range. It did not run transients, the master loop,
 parasitics, or mismatch at ss or ff.
+
+Side matching
+-------------
+
+The third review of the plan found T1 to T9 in the offset budget. The side-matching study
+(doc/side_matching.rst) ran both candidates on transistors and chose the trim. The table gives
+what was done about each case and the run behind it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 50
+
+   * - #
+     - Failing case
+     - Severity
+     - What was done, and the run
+   * - T1
+     - With I_cm cut, side B's mirror sits on its own zero-drive current at 85 C.
+     - critical
+     - The mirror stand-in has its common source at 0.2 V. At the trim's 2.1 nA, side B's
+       code-15 current is at least 11.6 times the stand-in's zero-drive current at tt 85 C,
+       tt 100 C and ff_hot, at the negative peak too, and its gate stays 101 to 164 mV over its
+       source (``make study-side-leakage``). The temp bench at code 15 is open under
+       ``unbuilt:bench:temp``.
+   * - T2
+     - Leakage alone breaks 25 mV at ff_hot.
+     - major
+     - The splitter's two output drains leak alike (+0.249 pA each at 85 C). Unbalanced, the
+       output stage's junctions leave +0.156 pA on ``out`` (57 mV at code 15). Off pfet dummies
+       on ``out`` and on the mirror's input bring it to +0.0002 pA, but 20% off their size they
+       miss both the 0.03 pA and the 5% limit (``make study-side-leakage``). Open under
+       ``unbuilt:cell:outstage`` and ``unbuilt:bench:leakage``.
+   * - T3
+     - Unit area does not close the budget over 40 samples.
+     - major
+     - The side path was sampled by device group (``make study-side-matching``). Section 1's
+       output unit carries about three quarters of the variance and the mirror stand-in about
+       a sixth, so no single group's area closes it. The trim closes it.
+   * - T4
+     - The simulation-time budget contradicts itself.
+     - major
+     - Closed by the division bench's rework: sign-off in 103 s on 8 cores and 318 s on
+       2 cores, gmin of 1e-17 with the tenfold check (doc/division_bench.rst).
+   * - T5
+     - R_comp's drift differs between the kit's model sets.
+     - major
+     - Not built yet. R_comp is res_high_po in the plan, open under ``unbuilt:cell:gm_bias``
+       and ``unbuilt:bench:temp``.
+   * - T6
+     - A trim drawn from ``vctrl`` grows with absolute temperature.
+     - minor
+     - The trim is drawn from I_ms. With the words set at 27 C, the residual moves by 2.0% of
+       the untrimmed offset at 0 C and 1.7% at 85 C, and the worst of 40 samples is 18.8 mV
+       (``make study-side-trim``).
+   * - T7
+     - A side's signal peak is Gm x V_lin / 4, not / 2.
+     - minor
+     - The mirror floor was taken at I_cm - 0.5 nA (``make study-side-leakage``).
+   * - T8
+     - The output_offset row is judged at all three corners.
+     - minor
+     - The trim ran at tt only, at 0, 27 and 85 C. ss_cold and ff_hot with the words set at
+       27 C are open under ``unbuilt:cell:trim`` and ``unbuilt:bench:leakage``.
+   * - T9
+     - A trim per code must latch with ``code``.
+     - minor
+     - The integrator takes ``trim[6:0]`` and a strobe that latches it with ``code``. The
+       code-change bench is open under ``unbuilt:trim:calibration``.
+
+REVIEW_SECTION

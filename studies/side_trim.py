@@ -390,7 +390,7 @@ def document(dac: dict[float, bench.Scale], setting: Setting, samples: dict[int,
                "study was stopped for time; the script reuses every run folder whose log parses, so a second run "
                "adds only the missing samples."), "",
             "Wall times are those of the last invocation, which reused run folders, beside the time that "
-            "each run folder took when it was made (two runs at a time on a shared machine).", "",
+            "each run folder took when it was made (two or four runs at a time on a shared machine).", "",
             table(["Step", "Time (s)"], [[name, f"{value:.0f}"] for name, value in times.items()]),
             ]
     return "\n".join(text)

@@ -65,6 +65,12 @@ every code, and `make ota-bench` writes the Gm bench. `make ota-mismatch SAMPLES
 bench over N mismatch samples. `make study-ota-corners`, `make study-ota-junction` and
 `make study-ota-mismatch SAMPLES=N` write the tables under doc/ota/.
 
+The offset of the two splitter sides is studied in doc/side_matching.rst, from the side-path
+bench (`iguana_ladder.benches.side_path`). `make study-side-matching` samples it by device group,
+and `make study-side-trim`, `make study-side-chop` and `make study-side-leakage` run the trim
+(`iguana_ladder.blocks.trim`), the chopped sides and the leakage into the output drains. They
+write the tables under doc/side_matching/ and take tens of minutes to hours, so CI does not run them.
+
 ## Sign-off
 
 Sign-off needs the `signoff` command that is installed on the machine, with the kit in
