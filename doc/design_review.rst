@@ -503,9 +503,10 @@ what was done about each case and the run behind it.
    * - T3
      - Unit area does not close the budget over 40 samples.
      - major
-     - The side path was sampled by device group (``make study-side-matching``). Section 1's
-       output unit carries about three quarters of the variance and the mirror stand-in about
-       a sixth, so no single group's area closes it. The trim closes it.
+     - The side path was sampled by device group (``make study-side-matching``, 200 samples). Section 1's
+       output unit carries 0.76 of the path variance at code 0 and 0.60 at code 15, the mirror
+       stand-in about 0.17 and section 3 0.13 at code 15, so no single group's area closes it.
+       The trim closes it.
    * - T4
      - The simulation-time budget contradicts itself.
      - major

@@ -52,10 +52,44 @@ Budget
 
 We ran 200 fixed-seed samples of the side path at tt, 27 C, once with every device's mismatch
 on and once with each of nine device groups alone, at codes 0 and 15 and at both candidates'
-I_cm. The groups add. Their shares of the path variance sum to BUDGET_SUM, and in every sample
-the whole error is the product of the groups' within BUDGET_GAP points.
+I_cm. The groups add. Their shares of the path variance sum to 0.95 at code 0 and 0.91 at code 15, and in every sample
+the whole error is the product of the groups' within 0.46 points.
 
-BUDGET_TABLE
+Over the 200 samples (2.1 / 5 nA into each side):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - code 0
+     - code 15
+   * - path sigma, all groups on (%)
+     - 13.92 / 13.28
+     - 15.56 / 15.05
+   * - share of section 1's output units
+     - 0.761 / 0.757
+     - 0.609 / 0.589
+   * - share of the mirror stand-in
+     - 0.181 / 0.187
+     - 0.156 / 0.168
+   * - share of section 3's units
+     - 0.000 / 0.000
+     - 0.127 / 0.134
+   * - share of section 1's discard units
+     - 0.012 / 0.012
+     - 0.010 / 0.009
+   * - offset sigma, 200 samples (mV)
+     - 57.5 / 130.8
+     - 64.5 / 148.6
+   * - worst offset of seeds 1 to 40 (mV)
+     - +123.8 / +280.7 (seed 22)
+     - +128.3 / +292.1 (seed 22)
+   * - samples of seeds 1 to 40 over 25 mV
+     - 25 / 32
+     - 26 / 34
+
+The offset here is the input that nulls ``out`` when each side follows its own ratio,
+2 (I_A - I_M) / (I_A + I_M) x I_cm / Gm at 5 nA/V.
 
 Section 1's output unit (one unit of 8 um2 against the 63 of the discard) carries most of the
 side error at every code, and section 3's few output units add their share at code 15. The

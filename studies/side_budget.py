@@ -295,7 +295,8 @@ def document(results, seeds: list[int], jobs: int = 3) -> str:
         lines += list_table(["device group", "split sigma (%)", "mirror sigma (%)", "path sigma (%)",
                              "share of path variance"], group_rows(results, code), "36 16 16 16 16")
     lines += ["Offset at out", "-------------", "",
-              f"The offset at out is 1000 (I_A / I_M - 1) I_cm / Gm with Gm of {OTA_GM / NANO:g} nA/V, all groups on. "
+              "The offset at out is 2000 (I_A - I_M) / (I_A + I_M) I_cm / Gm, the input that nulls out when each "
+              f"side follows its own ratio, with Gm of {OTA_GM / NANO:g} nA/V, all groups on. "
               "Neither candidate's correction is in the bench, so these are the offsets that a trim must cancel "
               f"at {CANDIDATES[0][1] / NANO:g} nA and that chopping must cancel at {CANDIDATES[1][1] / NANO:g} nA. "
               f"The budget holds {LIMIT:g} mV in each of {BUDGET_SAMPLES} samples, which are seeds 1 to {budget} here. "
