@@ -531,11 +531,81 @@ what was done about each case and the run behind it.
      - The output_offset row is judged at all three corners.
      - minor
      - The trim ran at tt only, at 0, 27 and 85 C. ss_cold and ff_hot with the words set at
-       27 C are open under ``unbuilt:cell:trim`` and ``unbuilt:bench:leakage``.
+       27 C are open under ``unbuilt:cell:integrator`` and ``unbuilt:bench:leakage``.
    * - T9
      - A trim per code must latch with ``code``.
      - minor
      - The integrator takes ``trim[6:0]`` and a strobe that latches it with ``code``. The
        code-change bench is open under ``unbuilt:trim:calibration``.
 
-REVIEW_SECTION
+Review of the side-matching choice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One fresh reviewer saw only the specification, the plan and the side-matching study
+(doc/side_matching.rst and its tables). It worked from the study's tables by hand and ran its
+own decks of side B's mirror stand-in on the kit's models (30 seeds at tt 27 C, tt 85 C, ff 85 C
+and ss 0 C). It held that the trim stands, on the conditions in the last column. Apart from the
+study's text for S4, nothing in the design was changed for these cases, and each is open
+under the row named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 44 10 42
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, and the run that tests it
+   * - S1
+     - The drift from 27 to 85 C is a random term, not a share of the untrimmed offset. Its
+       sigma is 9.0 mV at code 15 (4.3 mV at code 0), four of 40 samples lie beyond 15 mV,
+       and a normal fit puts about 0.8% of parts beyond 25 mV at tt 85 C, code 15. The
+       reviewer's mirror runs give the stand-in's ratio error at 85 C as 0.83 of its 27 C
+       value, while side B's current rises 56%, which predicts 7.9 mV sigma.
+     - major
+     - Shrink side B's mirror error (larger devices, or chop only the mirror's two devices)
+       and report a yield at 85 C over 200 samples beside the worst of 40. Open under
+       ``unbuilt:cell:outstage`` and ``unbuilt:bench:leakage``.
+   * - S2
+     - The trim ran at tt and 1.8 V only. At tt 85 C it leaves 6.2 mV of margin, while the
+       leakage balance 20% off moves ``out`` by about 11.5 mV, so sample 35 would read
+       -30 mV.
+     - major
+     - Set the words at 27 C and 1.8 V on each process corner, run ss_cold and ff_hot over 40
+       samples with the balancing dummies at plus and minus 20%, and budget the balance
+       beside the trim's residual. Open under ``unbuilt:bench:leakage`` and
+       ``unbuilt:cell:integrator``.
+   * - S3
+     - At code 15 gm_eff is 2.66 pA/V, so 1 pA of pad or tester leakage moves ``out`` by
+       376 mV, and a trim step is 17 fA. The rest offset can't be read through a bare pad,
+       and each reading settles for about 31 s at code 15.
+     - major
+     - A test follower matched to the loop's followers, a switch that presets ``out`` to
+       ``inp``, and a word computed from two readings. The followers' mismatch goes into the
+       offset budget. Open under ``unbuilt:trim:calibration`` and ``unbuilt:cell:shifter``.
+   * - S4
+     - The study first rejected 200 Hz chopping on its ripple and its gain loss. The ripple at
+       200 Hz is outside the noise row's band, and the gain loss is the plan's target, not a
+       row. The cost that counts is the swaps' net charge, -8.6 and -15.8 mV at ``out`` at
+       code 15 (tt, ff_hot) with no mismatch, and code-15 runs that did not settle.
+     - minor
+     - The Choice section of doc/side_matching.rst now rests on those figures. The chopped
+       bench at 200 Hz with its offset, and the gain's drift over temperature, were not run.
+   * - S5
+     - The trim step at ``out`` spreads from 5.4 to 7.7 mV (nominal 6.4 mV), because the step
+       is divided by side A's own ratio, so quantization leaves up to 3.9 mV and a word
+       computed from the nominal step can be four words off.
+     - minor
+     - The calibration computes the word from two measured words and is tested with a step
+       20% low and 20% high. Open under ``unbuilt:trim:calibration``.
+   * - S6
+     - Side A's input spans I_cm, the trim and the signal: 0.92 to 3.3 nA over the 40 samples,
+       0.14 to 4.06 nA at full scale, beyond the 1.6 to 2.6 nA that the study gives the
+       division bench.
+     - minor
+     - Run the division bench over that span at codes 0 and 15 and cap the word range there.
+       Open under ``integrator:spec:division_error``.
+
+The reviewer also checked and found no fault in the trim's range, the trim's own leakage at
+85 C (about 0.6 mV at ``out``), the settling of its sign path after a code change (about
+0.3 ms) and side B's mirror floor at 2.1 nA.

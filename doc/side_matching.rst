@@ -139,14 +139,20 @@ Worst residual over the 40 samples at tt (seeds 1 to 40), the words set at 27 C:
 
 Untrimmed, the same samples read up to 124 mV at 2.1 nA (sample 33, code 0). The largest word is +22 of 63
 (sample 25, code 15), so the range leaves room for samples beyond these 40. A step measured
-28.5 to 33.1 pA over the samples, which the calibration absorbs because it measures each
-word.
+28.5 to 33.1 pA over the samples, and 5.4 to 7.7 mV at ``out`` once divided by side A's own
+ratio (review S5), which the calibration absorbs because it measures each word.
 
-The residual moves from 27 C by 2.0% of the untrimmed offset at 0 C and 1.7% at 85 C (a fit over the samples and both codes). From 27
-to 85 C each side's output rises more than the OTA's (37% at code 0 and 56% at code 15 against
-14%), so part of the output at 85 C is not divided from the OTA's current, and its difference
-between the sides is what the words do not follow. Only tt at 1.8 V was run. ss_cold and ff_hot
-with the words set at 27 C were not, and no further attempt was needed.
+The residual's change from 27 to 85 C is a random term of its own rather than a share of the
+untrimmed offset. A fit over the samples puts it at 1.7% of the untrimmed offset, but its sigma
+over the 40 samples is 9.0 mV at code 15 and 4.3 mV at code 0, and the residual at 85 C has a
+sigma of 9.4 mV at code 15. From 27 to 85 C each side's output rises more than the OTA's (37% at
+code 0 and 56% at code 15 against 14%), so part of the output at 85 C is not divided from the
+OTA's current. The review estimated the drift from side B's mirror, whose ratio error acts on
+all of that current while the word was set on the 27 C share, at 7.9 mV sigma at code 15 from
+its own runs of the mirror stand-in, against the 9.0 mV measured (review S1). Four of the 40 samples lie
+beyond 15 mV at code 15 and 85 C, and a normal fit puts about 0.8% of parts beyond 25 mV there.
+The row, judged over 40 samples, is met. Only tt at 1.8 V was run. ss_cold and ff_hot
+with the words set at 27 C were not, and no further attempt was made, because the row was met.
 
 Chopped sides
 -------------
@@ -179,14 +185,18 @@ follower holds ``out`` at its input drain. This is not the regulated mirror of t
      - within 0.06 fC at ``out``, -0.08 to -0.17 fC at the mirror's input
      - not consistent between periods (see the table file)
 
-Chopping removes the static side error, as the plan expects. Its cost is the ripple, which is
-the side error itself turned into a square wave of current. At 20 Hz it is a triangle at ``out``
-inside the band of the output_noise row (10 mHz to 100 Hz, 0.25 mV rms). Sample 22 gives about
-9.8 mV rms, and a sample at one sigma of the side error (13%) about 4.3 mV rms at code 0. The
-plan's formula gives 14.9 mV peak to peak at 13% and 5 nA, and its 6 mV holds only at 2.1 nA.
-Getting a one-sigma sample under 0.25 mV rms at code 0 takes a clock of about 350 Hz, and at
-200 Hz the pA nodes already lose 3 to 5% of the signal after each swap. No clock frequency meets
-both. ss_cold, the 200 Hz mismatch sample and the regulated mirror were not run.
+Chopping removes the static side error, as the plan expects. At 20 Hz its ripple, the side
+error itself turned into a square wave of current, is a triangle at ``out`` inside the band of
+the output_noise row (10 mHz to 100 Hz, 0.25 mV rms). Sample 22 gives about 9.8 mV rms there,
+and a sample at one sigma of the side error (13%) about 4.3 mV rms at code 0. The plan's formula
+gives 14.9 mV peak to peak at 13% and 5 nA, and its 6 mV holds only at 2.1 nA. At 200 Hz the
+ripple lies outside that band, but the swaps leave a net charge. The nominal phases at code 15
+average -0.024 pA at tt and -0.043 pA at ff_hot, which is -8.6 and -15.8 mV at ``out`` with no
+mismatch, and the code-15 runs did not settle to the study's 0.05% in two periods. The 3 to 5%
+loss of signal at 200 Hz would move tau, which the calibration's step slopes absorb at one
+temperature, and its drift over temperature was not run. So neither clock we ran meets the
+offset and ripple budgets together. ss_cold, the 200 Hz mismatch sample and the regulated mirror
+were not run.
 
 Leakage and the mirror floor
 ----------------------------
@@ -223,13 +233,15 @@ trim's I_cm of 2.1 nA is enough for T1.
 Choice
 ------
 
-We chose the trim. Over the 40 samples at tt it leaves at most 18.8 mV (code 15 at 85 C, sample 35), with the words set
-at 27 C and kept at 0 and 85 C, against 25 mV. Chopping cancels the static error as well
-(-3 mV left in sample 22), but at 20 Hz its ripple is a side error's worth of current at
-``out`` inside the noise row's band, and at 200 Hz it loses 3 to 5% of the signal. The trim's
-costs are a word per code, a calibration step at test, and a residual that the words do not
-follow over temperature (about 2% of the untrimmed offset, and 18.8 mV at worst at 85 C). Leakage is not trimmed in
-either way and is held by the balancing junctions above.
+We chose the trim. Over the 40 samples at tt it leaves at most 18.8 mV (code 15 at 85 C, sample
+35), with the words set at 27 C and kept at 0 and 85 C, against 25 mV. Chopping cancels the
+static error as well (-3 mV left in sample 22), but at 20 Hz its ripple is a side error's worth
+of current at ``out`` inside the noise row's band, and at 200 Hz its swaps leave up to 16 mV at
+``out`` at code 15 with no mismatch. The trim's costs are a word per code, a calibration step at
+test, and a drift over temperature that the words do not follow (9 mV sigma at code 15 and
+85 C). Leakage is not trimmed in either way and is held by the balancing junctions above. The
+review of the choice (below) found that the margin at 85 C is thin and that the trim was not
+run at ss_cold or ff_hot, so the choice holds on the conditions given there.
 
 What each block must change for the trim:
 
@@ -256,10 +268,12 @@ What each block must change for the trim:
    * - ``outstage``
      - Side B's nfet mirror with its common source about 0.2 V over ``vss``. Balancing p+
        junctions on ``out`` and on the mirror's input, sized from the extracted junctions of the
-       drawn stage and kept within about 20% of their target current.
+       drawn stage and kept within about 20% of their target current. The mirror's ratio
+       error must shrink, because it drives the trim's drift to 85 C (review S1).
    * - calibration routine
      - At test, at 27 C, it measures the rest offset of every code, as well as the step slopes,
-       and writes a signed word for each code.
+       and writes a signed word for each code, found from two readings. It reads ``out``
+       through a test follower after a preset of ``out`` to ``inp`` (review S3 and S5).
    * - ``integrator`` ports
      - A trim word ``trim[6:0]`` (bit 6 the sign) beside ``code[3:0]``, and a strobe that
        latches both together, so that ``out`` does not step when the code changes (the third
