@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from iguana_ladder import spice  # noqa: E402
 from iguana_ladder.benches.division import NANO, read_start  # noqa: E402
 from iguana_ladder.benches.side_path import (  # noqa: E402
-    CODES, CURRENTS, GROUPS, PathError, Point, Run, deck, points, run_points)
+    CODES, CURRENTS, GROUPS, PathError, Point, Run, deck, points, run_folder, run_points)
 from iguana_ladder.sizing.ota import TARGET as OTA_GM  # noqa: E402
 
 ALL = "all"
@@ -38,13 +38,7 @@ def sample_runs(seed: int) -> dict[str, Run]:
 
 def folder_of(run: Run, work: Path) -> Path:
     """The run folder that run_points uses."""
-    folder = work / f"{run.corner.name}_{run.celsius:g}C"
-    if run.currents != CURRENTS:
-        folder = folder / "_".join(f"{current / NANO:g}nA" for current in run.currents)
-    folder = folder / ("nominal" if run.seed is None else f"seed{run.seed}")
-    if run.groups is not None:
-        folder = folder / ("_".join(sorted(run.groups)) or "none")
-    return folder
+    return run_folder(run, work)
 
 
 def read_points(run: Run, work: Path, text: str) -> list[Point]:

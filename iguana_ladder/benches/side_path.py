@@ -181,13 +181,18 @@ def points(text: str, currents: tuple[float, float] = CURRENTS) -> list[Point]:
     return result
 
 
-def run_points(run: Run, work: Path) -> list[Point]:
+def run_folder(run: Run, work: Path) -> Path:
     folder = work / f"{run.corner.name}_{run.celsius:g}C"
     if run.currents != CURRENTS:
         folder = folder / "_".join(f"{current / NANO:g}nA" for current in run.currents)
     folder = folder / ("nominal" if run.seed is None else f"seed{run.seed}")
     if run.groups is not None:
         folder = folder / ("_".join(sorted(run.groups)) or "none")
+    return folder
+
+
+def run_points(run: Run, work: Path) -> list[Point]:
+    folder = run_folder(run, work)
     spice.run(deck(run), folder)
     return points((folder / "run.log").read_text(), run.currents)
 
