@@ -11,6 +11,7 @@ import side_chop as study  # noqa: E402
 from iguana_ladder import spice  # noqa: E402
 from iguana_ladder.benches import side_chop as chop  # noqa: E402
 from iguana_ladder.benches.side_path import Run, run_points  # noqa: E402
+from iguana_ladder.sizing.division import read_table  # noqa: E402
 
 PERIOD = 0.05
 JUMP = 1e-9  # s, the width of a step in a synthetic waveform
@@ -136,7 +137,7 @@ def test_offset_by_hand():
     # 1 pA left at code 0 (D = 64) is 64 pA at the input, 12.8 mV on 5 nA/V
     assert chop.offset_mv(1e-12, 0) == pytest.approx(12.8)
     assert chop.offset_mv(-1e-12, 0) == pytest.approx(-12.8)
-    assert chop.offset_mv(0.1e-12, 15) == pytest.approx(0.1e-12 * float(chop.read_table()[15]) / 5e-9 * 1000)
+    assert chop.offset_mv(0.1e-12, 15) == pytest.approx(0.1e-12 * float(read_table()[15]) / 5e-9 * 1000)
 
 
 # CHARGE AND RIPPLE

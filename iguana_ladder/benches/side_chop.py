@@ -5,10 +5,9 @@ from pathlib import Path
 from .. import spice
 from ..blocks.splitter import SWITCH, SplitterCell
 from ..primitives.mos import device_line, junctions
-from ..sizing.division import read_table
 from ..sizing.ota import TARGET as OTA_GM
 from .division import BIAS, START_NODES, read_start, restart_lines
-from .side_path import MIRROR_SOURCE, mirror_spice
+from .side_path import MIRROR_SOURCE, ideal, mirror_spice
 
 COMMON = 5e-9  # A into each side, the pair's and the OTA's quiescent sources'
 LOAD = 17e-12  # F, the MIM capacitor on out
@@ -353,10 +352,6 @@ def swing(wave: Wave, period: float, first: int, count: int, load: float = LOAD)
         level += (t1 - t0) * ((v0 + v1) / 2 - average) / load
         low, high = min(low, level), max(high, level)
     return high - low
-
-
-def ideal(code: int) -> float:
-    return float(read_table()[code])
 
 
 # RUNS
