@@ -1,4 +1,7 @@
+from .blocks.code_drv import CodeDriverCell
+from .blocks.integrator import CAP_ARRAY, IntegratorCell
 from .blocks.ota import OtaCell
+from .blocks.outstage import OutstageCell
 from .blocks.splitter import SplitterCell
 from .primitives.bulk_pair import BulkPair
 from .primitives.guard import GuardPair
@@ -34,5 +37,5 @@ def standalone_cells() -> dict:
 
 def blocks() -> dict:
     """Blocks of the integrator; those without a layout yet write only their schematic."""
-    cells = [SplitterCell(), OtaCell()]
+    cells = [SplitterCell(), OtaCell(), CAP_ARRAY, OutstageCell(), CodeDriverCell(), IntegratorCell()]
     return {cell.name: cell for cell in cells}
