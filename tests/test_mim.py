@@ -1,17 +1,23 @@
+import os
 import re
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from iguana_ladder.benches import mim as mim_bench
+from iguana_ladder.cells import blocks
 from iguana_ladder.geometry import Drawing
 from iguana_ladder.primitives.mim import MimArray
 from iguana_ladder import spice
 from iguana_ladder.sizing.mim import KitError, capacitance, mim_model, parameter_folder
 from iguana_ladder.tech import DBU, rule
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 
 
 def boxes(drawing: Drawing, layer: str) -> list[db.Box]:
@@ -177,3 +183,177 @@ def test_extracted_prim_mim_matches_the_model_at_cap_high(tmp_path, extracted):
     measured = spice.one(spice.run(deck, tmp_path, "mim_ac"), "c_top_bot")
     calculated = capacitance(MimArray("prim_mim", rows=4, columns=4), "high")
     assert measured == pytest.approx(calculated, rel=0.01), f"{measured:.5e} F against {calculated:.5e} F"
+
+
+# CAP_ARRAY
+
+def test_cap_array_is_drawn_near_17_pf():
+    array = blocks()["cap_array"]
+    assert (array.rows, array.columns, array.w, array.l, array.dummy_ring) == (4, 4, 23.1, 23.1, False)
+    assert 17.0e-12 <= capacitance(array, "nom") <= 17.7e-12
+
+    # nominal Ca on the drawn plates alone, without dw
+    plates = mim_model("nom").ca * array.w * array.l * array.units
+    assert 17.0e-12 <= plates <= 17.7e-12
+
+
+def test_cap_array_at_cap_high_by_hand():
+    array = blocks()["cap_array"]
+    assert array.units == 16 and array.w == array.l == 23.1
+
+    # 16 units of (23.1 + 0.245)^2 um2 at 2.23 fF/um2
+    hand = 16 * 2.23e-15 * (23.1 + 0.245) * (23.1 + 0.245)
+    assert hand == pytest.approx(19.4452e-12, rel=1e-5)
+    assert hand < 19.6e-12  # 2% under the 20 pF of mim_total
+    assert capacitance(array, "high") == pytest.approx(hand, rel=1e-6)
+
+
+# MIM BENCH
+
+CAP_ARRAY = MimArray("cap_array", rows=4, columns=4, w=23.1, l=23.1).spice()
+
+LEVELS = """\
+* The cells of bench mim
+.subckt integrator inp out vss
+xota inp out vss ota
+xload out vss load
+.ends integrator
+
+.subckt load top bot
+xmain top bot cap_array
+xtrim top mid half
+xshorted bot bot sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+.ends load
+
+.subckt half a b
+xc0 a b sky130_fd_pr__cap_mim_m3_1 W=10
++ L = 5 m=2 $ two in parallel
+.ends half
+
+.subckt ota inp out vss
+xm1 out inp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+.ends ota
+"""
+HIERARCHY = LEVELS + CAP_ARRAY
+
+FLAT = """\
+* cap_array, extracted by Magic
+.subckt cap_array TOP BOT
+X0 TOP BOT sky130_fd_pr__cap_mim_m3_1 l=23.1 w=23.1
+X1 BOT BOT sky130_fd_pr__cap_mim_m3_1 l=23.1 w=23.1
+X2 BOT TOP sky130_fd_pr__cap_mim_m3_1 l=20 w=23.1
+Cw0 BOT TOP 7.32212e-14
+Rsubstrate untied_substrate 0 1m
+.ends cap_array
+""" + CAP_ARRAY
+
+
+def test_finder_walks_the_hierarchy():
+    found = mim_bench.devices(HIERARCHY)
+    assert len(found) == 17
+    array = [device for device in found if device.name.startswith("xload.xmain.")]
+    assert len(array) == 16
+    assert all((device.top, device.bottom, device.w, device.l, device.count) == ("out", "vss", 23.1, 23.1, 1)
+               for device in array)
+    trim = [device for device in found if device not in array]
+    assert trim == [mim_bench.Device("xload.xtrim.xc0", "out", "xload.mid", 10.0, 5.0, 2.0)]
+    assert "\nxmim16 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=5 m=2\n" in mim_bench.deck(found, Path("h"), "t")
+
+
+def test_finder_reads_a_flat_netlist_and_its_first_definition():
+    found = mim_bench.devices(FLAT)
+    assert [(device.name, device.top, device.bottom, device.w, device.l) for device in found] == [
+        ("x0", "top", "bot", 23.1, 23.1), ("x2", "bot", "top", 23.1, 20.0)]
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt ota inp out vss\nxm1 out inp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1\n.ends ota\n",
+    ".subckt load top bot\nxc0 top top sky130_fd_pr__cap_mim_m3_1 w=5 l=5\n.ends load\n",
+])
+def test_netlist_with_no_mim_device_fails(text):
+    with pytest.raises(mim_bench.NetlistError, match="holds no"):
+        mim_bench.devices(text)
+
+
+@pytest.mark.parametrize("text, message", [
+    (LEVELS, "does not define"),
+    (CAP_ARRAY + CAP_ARRAY.replace("cap_array", "other_array"), "top cells"),
+])
+def test_unclear_hierarchy_fails(text, message):
+    with pytest.raises(mim_bench.NetlistError, match=message):
+        mim_bench.devices(text)
+
+
+@pytest.mark.parametrize("line", [
+    "XC0_0 TOP sky130_fd_pr__cap_mim_m3_1 W=23.1 L=23.1",
+    "XC0_0 TOP BOT sky130_fd_pr__cap_mim_m3_1 BOT W=23.1 L=23.1",
+    "XC0_0 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=2x3.1 L=23.1",
+    "XC0_0 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=23.1u L=23.1",
+    "XC0_0 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=-23.1 L=23.1",
+    "XC0_0 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=23.1",
+    "XC0_0 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=23.1 L==23.1",
+    "XC0_0 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=23.1 L=23.1 NF=2",
+    "XC0_0 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=23.1 L=23.1 W=20",
+    "CC0_0 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=23.1 L=23.1",
+])
+def test_garbled_device_line_fails(line):
+    garbled = CAP_ARRAY.replace("XC0_0 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=23.1 L=23.1", line)
+    assert garbled != CAP_ARRAY
+    with pytest.raises(mim_bench.NetlistError):
+        mim_bench.devices(garbled)
+
+
+def run_bench(folder: Path, netlist: str, header: str) -> subprocess.CompletedProcess:
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(netlist)
+    (folder / "header.spice").write_text(header)
+    environment = os.environ | {"SIGNOFF_NETLIST": str(folder / "cells.spice"),
+                                "SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_DIR": str(folder)}
+    return subprocess.run([sys.executable, "-m", "iguana_ladder.benches.mim"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def cap_high() -> str:
+    header = spice.kit_corner("ss", "high") + "\n.temp 0\n"
+    assert "parameters_cap_high.spice" in header
+    return header
+
+
+@pytest.mark.parametrize("netlist, reason", [
+    (LEVELS, "instantiates cap_array"),
+    (CAP_ARRAY.replace("W=23.1 L=23.1", "W=23.1", 1), "gives no l"),
+    (".subckt ota inp out vss\nxm1 out inp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1\n.ends ota\n", "holds no"),
+])
+def test_bench_prints_nothing_on_a_bad_netlist(tmp_path, netlist, reason):
+    done = run_bench(tmp_path, netlist, cap_high())
+    assert done.returncode != 0 and done.stdout == ""
+    assert reason in done.stderr
+
+
+def test_bench_prints_nothing_when_the_simulation_fails(tmp_path):
+    done = run_bench(tmp_path, CAP_ARRAY, f".include {tmp_path / 'nokit.spice'}\n")
+    assert done.returncode != 0 and done.stdout == ""
+    assert "ngspice failed" in done.stderr
+
+
+def test_bench_prints_nothing_without_its_result_line(tmp_path, monkeypatch, capsys):
+    deck = mim_bench.deck
+    monkeypatch.setattr(mim_bench, "deck", lambda *args: deck(*args).replace("print c_total\n", ""))
+    (tmp_path / "cells.spice").write_text(CAP_ARRAY)
+    (tmp_path / "header.spice").write_text(cap_high())
+    for name, file in (("NETLIST", "cells.spice"), ("HEADER", "header.spice")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path / file))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert mim_bench.main() != 0
+    printed = capsys.readouterr()
+    assert printed.out == "" and "c_total printed 0 times" in printed.err
+
+
+def test_bench_at_cap_high_matches_the_hand_value(tmp_path):
+    done = run_bench(tmp_path, CAP_ARRAY, cap_high())
+    assert done.returncode == 0, done.stderr
+    found = spice.figures(done.stdout)
+    assert list(found) == ["total_pf"]
+
+    # 16 units of (23.1 + 0.245)^2 um2 at 2.23 fF/um2
+    assert found["total_pf"][0] == pytest.approx(19.4452, rel=0.01)
