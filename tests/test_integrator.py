@@ -1,0 +1,235 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from iguana_ladder import spice
+from iguana_ladder.benches import tau
+from iguana_ladder.benches.division import StartError
+from iguana_ladder.benches.tau_figures import FILE, INPUTS, TauFigureError
+from iguana_ladder.blocks.code_drv import CodeDriverCell
+from iguana_ladder.blocks.integrator import CAP_ARRAY, IntegratorCell
+from iguana_ladder.blocks.outstage import OutstageCell, stacked
+from iguana_ladder.cells import blocks
+from iguana_ladder.sizing.division import read_table
+from iguana_ladder.sizing.mim import capacitance
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+DEVICE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\S+) (.*)$")
+
+
+def devices(netlist: str, subckt: str) -> dict[str, tuple]:
+    start = netlist.index(f".subckt {subckt} ")
+    body = netlist[start:netlist.index(f".ends {subckt}\n", start)]
+    found = {}
+    for line in body.splitlines():
+        match = DEVICE.match(line)
+        if match:
+            found[match[1]] = match.groups()[1:]
+    return found
+
+
+# OUTPUT STAGE
+
+def test_outstage_paths_are_twins():
+    # every device on side A's path has a twin of the same size and junctions on side B's
+    found = devices(OutstageCell().spice(), "outstage")
+    for a, b in (("PASSA", "PASSB"), ("CASOUT", "CASIN"), ("DUMMYOUT", "DUMMYY"), ("MOUT0_0", "MIN0_0"),
+                 ("MOUT0_1", "MIN0_1")):
+        assert found[a][4:] == found[b][4:], (a, b)
+    assert found["PASSA"][:3] == ("out", "ga", "oa") and found["PASSB"][:3] == ("y", "gb", "ob")
+
+
+def test_outstage_holds_both_drains_at_r4():
+    lines = OutstageCell().spice().splitlines()
+    assert "XREGA r4 oa ga vdd vss ibias outstage_hold" in lines
+    assert "XREGB r4 ob gb vdd vss ibias outstage_hold" in lines
+    assert "XREGO xi xo co vdd vss pbias outstage_follow" in lines
+
+
+def test_cascode_shares_its_source_strip():
+    # the drain takes an end strip and the source half of a strip shared with the string's top
+    assert stacked(0.42) == " ad=0.1197 as=0.0588 pd=1.41 ps=0.7"
+
+
+def test_no_multiplier_on_any_cell():
+    for cell in blocks().values():
+        assert not re.search(r"\bm\s*=", cell.spice(), re.I), cell.name
+
+
+def test_mirror_needs_a_device():
+    with pytest.raises(ValueError):
+        OutstageCell(mirror_series=0)
+
+
+# CODE DRIVERS
+
+def test_code_drivers_are_long_and_narrow():
+    found = devices(CodeDriverCell().spice(), "code_drv")
+    assert len(found) == 16
+    assert all("W=0.42 L=1 " in fields[5] for fields in found.values())
+
+
+@pytest.mark.parametrize("fields", [{"bits": 0}, {"size": (0.42, 0.5)}])
+def test_code_drivers_refuse_bad_sizes(fields):
+    with pytest.raises(ValueError):
+        CodeDriverCell(**fields)
+
+
+def test_code_driver_leakage_at_ff_hot(tmp_path):
+    # the plan's budget for the code drivers is 200 nA at ff_hot; half the bits high, then all
+    corner = spice.CORNERS[2]
+    cell = CodeDriverCell()
+    lines = ["* code drivers at ff_hot", spice.kit_corner(corner.process, corner.passives), f".temp {corner.temp}",
+             cell.spice(), f"VDD vdd 0 {corner.vdd}", "VSS vss 0 0",
+             *[f"VCODE{k} code{k} 0 {corner.vdd if k % 2 else 0}" for k in range(cell.bits)],
+             "Xdut vdd vss " + " ".join(f"code{k}" for k in range(cell.bits)) + " "
+             + " ".join(f"drive{k}" for k in range(cell.bits)) + " code_drv",
+             ".control", "op", "let leak = -i(VDD) * 1e9", "echo leak_na = $&leak", ".endc", ".end", ""]
+    leak = spice.one(spice.run("\n".join(lines), tmp_path), "leak_na")
+    assert 0 < leak < 200, f"code drivers leak {leak:.3g} nA at ff_hot"
+
+
+# INTEGRATOR
+
+def test_integrator_ports():
+    assert IntegratorCell().ports == ("vdd", "vss", "inp", "out", "code0", "code1", "code2", "code3", "ibias",
+                                      "trim0", "trim1", "trim2", "trim3", "trim4", "trim5", "trim6",
+                                      "vctrl", "vg", "ims")
+
+
+def test_integrator_feeds_out_back_to_the_inverting_side():
+    lines = IntegratorCell().spice().splitlines()
+    assert "Xshiftout vdd vss out wella ibias shifter" in lines
+    assert "Xota vdd vss wella wellb vctrl vg sa sb slave_ota" in lines
+    assert "Xcap out vss cap_array" in lines
+
+
+def test_integrator_ota_has_no_quiescent_sources():
+    netlist = IntegratorCell().spice()
+    assert not devices(netlist, "slave_ota").keys() & {"QA0_0", "QB0_0"}
+    assert "QA0_0" in devices(blocks()["ota"].spice(), "ota")
+
+
+def test_drawn_array_is_the_integrators():
+    assert blocks()["cap_array"] is CAP_ARRAY
+    assert 17e-12 <= capacitance(CAP_ARRAY, "nom") <= 17.7e-12
+
+
+# TAU BENCH
+
+def start_table(path: Path, lines: list[str]) -> Path:
+    path.write_text("\n".join(["node," + ",".join(tau.COLUMNS), *lines]) + "\n")
+    return path
+
+
+def good_lines() -> list[str]:
+    values = ",".join(f"{1 + k / 100:g}" for k in range(len(tau.COLUMNS)))
+    return [f"{node},{values}" for node in tau.START_NODES]
+
+
+def test_start_table_reads(tmp_path):
+    drops = tau.read_start(start_table(tmp_path / "start.csv", good_lines()))
+    assert tau.COLUMNS[:4] == ("tt_0.6", "tt_0.8", "tt_1", "ss_cold_0.6")
+    assert drops["tt_0.6"]["out"] == 1.0 and drops["ss_cold_0.6"]["xdut.r4"] == 1.03
+
+
+@pytest.mark.parametrize("change", ["missing", "garbled", "short", "repeated", "unknown", "range"])
+def test_bad_start_table_fails(tmp_path, change):
+    lines = good_lines()
+    if change == "missing":
+        lines = lines[1:]
+    elif change == "garbled":
+        lines[0] = lines[0].replace("1.01", "x")
+    elif change == "short":
+        lines[0] = lines[0].rsplit(",", 1)[0]
+    elif change == "repeated":
+        lines.append(lines[0])
+    elif change == "unknown":
+        lines.append("nowhere" + lines[0][len("out"):])
+    else:
+        lines[0] = lines[0].replace("1.01", "2.5")
+    with pytest.raises(StartError):
+        tau.read_start(start_table(tmp_path / "start.csv", lines))
+
+
+def test_missing_start_table_fails(tmp_path):
+    with pytest.raises(StartError, match="make tau-start"):
+        tau.read_start(tmp_path / "none.csv")
+
+
+def test_start_values_follow_the_supply_and_the_input():
+    drops = {name: {node: k / 100 for node in tau.START_NODES} for k, name in enumerate(tau.COLUMNS)}
+    lines = tau.start_lines(drops)
+    # columns tt, ss_cold, ff_hot are d0, d1, d2, and the input levels 0.6, 0.8, 1.0 are _0, _1, _2
+    assert (".param start0={vdd - (vdd < 1.71 ? (vin < 0.7 ? d10_0 : (vin < 0.9 ? d11_0 : d12_0)) : "
+            "(vdd < 1.89 ? (vin < 0.7 ? d00_0 : (vin < 0.9 ? d01_0 : d02_0)) : "
+            "(vin < 0.7 ? d20_0 : (vin < 0.9 ? d21_0 : d22_0))))}") in lines
+    assert ".nodeset v(out)={start0}" in lines
+    assert any(line.startswith(".param d12_0=0.050000 ") for line in lines)
+    supplies = {corner.name: corner.vdd for corner in spice.CORNERS}
+    assert supplies["ss_cold"] < tau.SUPPLY_SPLITS[0] < supplies["tt"] < tau.SUPPLY_SPLITS[1] < supplies["ff_hot"]
+    assert INPUTS[0] < tau.INPUT_SPLITS[0] < INPUTS[1] < tau.INPUT_SPLITS[1] < INPUTS[2]
+
+
+def test_seed_for_another_input_moves_only_the_following_nodes():
+    seed = tau.moved({"out": 1.0, "xdut.r4": 0.5}, 0.8, 1.0)
+    assert seed == {"out": pytest.approx(0.8), "xdut.r4": 0.5}
+
+
+def test_deck_writes_every_sweep_the_post_script_reads():
+    drops = {name: {node: 1.0 for node in tau.START_NODES} for name in tau.COLUMNS}
+    deck = tau.tau_deck(IntegratorCell(), 6e-9, drops)
+    written = re.findall(r"^wrdata (\S+) v\(out\)$", deck, re.M)
+    assert written == [FILE.format(inp=inp, code=code) for inp in INPUTS for code in range(16)]
+    assert deck.count(f"\nac {tau.SWEEP}\n") == 48
+    assert tau.code_lines(9, 4) == ["alter ECODE0 gain = 1", "alter ECODE1 gain = 0", "alter ECODE2 gain = 0",
+                                    "alter ECODE3 gain = 1"]
+
+
+def test_committed_bench_is_current():
+    assert (ROOT / "benches" / "tau.sp").read_text() == tau.tau_deck()
+
+
+# TAU AGAINST A HAND CALCULATION
+
+def follower_gain(tmp_path: Path) -> float:
+    """Small-signal gain of one level shifter at tt, 27 C, its input at 0.8 V and its sink at 50 nA."""
+    corner = spice.CORNERS[0]
+    shifter = IntegratorCell().shifter
+    lines = ["* level shifter gain", spice.kit_corner(corner.process, corner.passives), f".temp {corner.temp}",
+             shifter.spice(), f"VDD vdd 0 {corner.vdd}", "VSS vss 0 0", "VIN copied 0 0.8 ac 1",
+             "IBIAS vdd ibias 10n", "XBIAS ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=8",
+             "Xdut vdd vss copied well ibias shifter", ".control", "ac lin 1 0.1 0.1",
+             "let gain = real(v(well))", "echo gain = $&gain", ".endc", ".end", ""]
+    return spice.one(spice.run("\n".join(lines), tmp_path), "gain")
+
+
+def test_tau_at_code_15_against_hand_calculation(tmp_path):
+    # tau = C D / (Gm a) with C of the array at tt, D(15) from the unit counts, Gm from the OTA
+    # bench at tt and a common mode of 0.8 V (doc/ota/corners.rst), and a the level shifters'
+    # gain, which the OTA sees on both inputs. The wells no longer load out, so only wiring that
+    # the schematic lacks would add to C.
+    gain = follower_gain(tmp_path)
+    assert 0.7 < gain < 1.0
+    hand = capacitance(CAP_ARRAY, "nom") * float(read_table()[15]) / (4.817e-9 * gain)
+    run = tau.read_record(CASES / "tau.csv")[("tt", 0.8, 15)]
+    assert run / hand == pytest.approx(1.0, abs=0.05), f"tau(15) {run:.4g} s against {hand:.4g} s by hand (a = {gain:.4f})"
+
+
+def test_tenfold_finer_gmin_moves_no_tau():
+    # the bench runs at 1e-16 S, which ff_hot needs to converge; tt and ss_cold also ran at 1e-17 S
+    coarse, fine = tau.read_record(CASES / "tau.csv"), tau.read_record(CASES / "tau_gmin_1e-17.csv")
+    assert len(fine) == 2 * 48
+    assert max(abs(fine[key] / coarse[key] - 1) for key in fine) < 1e-3
+
+
+def test_bad_record_fails(tmp_path):
+    path = tmp_path / "record.csv"
+    path.write_text("corner,inp,code,tau_s\ntt,0.8,15,x\n")
+    with pytest.raises(TauFigureError):
+        tau.read_record(path)
+    with pytest.raises(TauFigureError):
+        tau.read_record(tmp_path / "none.csv")
