@@ -5,7 +5,8 @@ SETUP := $(BUILD)/.setup
 .PHONY: all setup build test signoff clean study-well-forward doc-matching division-table division-start division-bench mc \
         study-splitter study-splitter-r2r study-splitter-headroom study-splitter-ptat study-splitter-loops \
         ota-sizing ota-bench ota-mismatch tau-table study-ota-junction study-ota-mismatch study-ota-corners \
-        study-division-gmin study-side-matching study-side-trim study-side-chop study-side-leakage
+        study-division-gmin study-side-matching study-side-trim study-side-chop study-side-leakage \
+        check-low-current tau-start tau-bench tau-record study-integrator-headroom
 
 all: build
 
@@ -51,6 +52,20 @@ ota-bench: $(SETUP)
 
 tau-table: $(SETUP)
 	$(PYTHON) -m iguana_ladder.sizing.tau
+
+# The tau bench's nodesets start from an operating point at each corner, found at tt from
+# scratch and at the other corners from tt's; it takes a few minutes.
+tau-start: $(SETUP)
+	$(PYTHON) -m iguana_ladder.benches.tau start --work $(BUILD)/sizing/tau_start
+
+tau-bench: $(SETUP)
+	$(PYTHON) -m iguana_ladder.benches.tau deck benches/tau.sp
+
+# The tests hold tau at tt against a hand calculation from this record.
+tau-record: build
+	signoff sim signoff/integrator.toml tau --schematic --out $(BUILD)/tau_record
+	$(PYTHON) -m iguana_ladder.benches.tau record $(BUILD)/tau_record/spec/tau tests/cases/tau.csv \
+	    --command "signoff sim signoff/integrator.toml tau --schematic"
 
 # MISMATCH
 # Fixed-seed mismatch samples of the division bench at tt, on the schematic until the splitter is drawn.
@@ -119,6 +134,14 @@ study-ota-mismatch: build
 
 study-ota-corners: build
 	$(PYTHON) studies/ota_corners.py --out doc/ota/corners.rst --work $(BUILD)/studies/ota_corners
+
+study-integrator-headroom: $(SETUP)
+	$(PYTHON) studies/integrator_headroom.py --out doc/integrator/headroom.rst --work $(BUILD)/studies/integrator_headroom --jobs $(STUDY_JOBS)
+
+# Every FET of the integrator under 100 pA at code 15, ff_hot and tt at 85 C, against a copy of
+# itself at zero gate drive. Misses are listed in the document and do not fail the target.
+check-low-current: build
+	$(PYTHON) -m iguana_ladder.benches.low_current --out doc/integrator/low_current.rst --work $(BUILD)/checks/low_current
 
 # SIDE MATCHING
 # Outside CI. The budget runs 200 fixed-seed samples of the side path with one device group's
