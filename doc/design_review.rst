@@ -609,3 +609,51 @@ under the row named.
 The reviewer also checked and found no fault in the trim's range, the trim's own leakage at
 85 C (about 0.6 mV at ``out``), the settling of its sign path after a code change (about
 0.3 ms) and side B's mirror floor at 2.1 nA.
+
+Review of the output stage
+--------------------------
+
+The output stage as built differs from the plan's section "Output stage". Side B first passes
+through a pfet pass device like side A's, whose source is ``ob``, because a node held by
+regulation must see a source terminal. An nfet follower from that device's drain drives the
+mirror's gate, so the gate can go below the mirror's common source. A cascode with a fixed gate
+holds the mirror's input drain, a third amplifier holds its output drain to it, and the two
+paths are drawn alike so that their junctions cancel at ``out``. Every amplifier's output is
+loaded by about 6.6 pF of gate capacitance, so it is its loop's dominant pole. One fresh
+reviewer saw only the specification, the plan and a description of the change with the
+stage's netlist, and ran decks of the stage alone on the kit's models with ideal side
+currents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 44 10 42
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, and the run that tests it
+   * - O1
+     - At ss, 0 C, 1.62 V with ``r4`` at 1.06 V and ``out`` at 1.0 V, the mirror's input node
+       stacks ``cs`` (0.31 V), the string's gate drive and the follower's Vgs to 1.06 V at 33 pA
+       (code 0). Side B's pass device runs out of room (68 mV at 5 pA), its gate rails, and
+       ``ob`` rises 7.6 mV over ``r4`` at 40 pA and 24 mV at 60 pA.
+     - major
+     - ``cs`` is now set by a diode of W 40 um at 5 nA and the follower is W 40 um, L 0.5 um.
+       With ``r4`` at 1.06 V the input node sits at 0.94 V at 60 pA and the pass device keeps
+       0.12 V. At ss_cold the splitter puts ``r4`` at 1.18 V. ``make study-integrator-headroom`` prints the
+       room of every output device with the splitter in place.
+   * - O2
+     - Side B's mirror strings of two W 0.42 um, L 20 um devices mismatch by 4.4% (1 sigma,
+       20 samples at tt, worst -12.0%), 50 mV at ``out`` from the mirror alone before the trim.
+     - major
+     - The strings are now W 1.68 um, four times the area. The trim cancels the mirror's error
+       at 27 C with the rest of the side error; its drift to 85 C is the side-matching
+       review's S1, still open under ``unbuilt:cell:outstage`` and ``unbuilt:bench:leakage``.
+       The p+ balance on the mirror's input node grew with the strings' junctions (W 9.5 um).
+
+The reviewer found no fault in the twins' leakage at ff_hot (-1.2 fA net into ``out`` at 1.4 pA a
+side), the stage's output conductance (4e-17 to 7e-17 S), the mirror's room to turn down at
+ff_hot, the stability of the three hold loops after a 20% step (overshoot 33 to 40%, settled
+within 0.2 s), the stage's supply current (71 to 82 nA), the signs of its loops, or the stage
+with ``out`` held low at start-up (DC only). Noise, the signal peaks at code 15 and the
+splitter's own capacitance and leakage on ``oa`` and ``ob`` were not in its runs.

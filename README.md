@@ -12,9 +12,13 @@ with typed fields that writes its SPICE subcircuit, its GDS (through `klayout.db
 
 ## Status
 
-Every primitive of the plan is built and signed off stand-alone. The splitter has a schematic,
+Every primitive of the plan is built and signed off stand-alone, and so is the capacitor array
+`cap_array`. The splitter has a schematic,
 which CI's sign-off holds to the division rows through `benches/division.sp` until its layout
-exists. The slave OTA has a schematic too, held to the linear-range row through `benches/ota.sp`. Everything else of the specification is listed in `signoff/pending`, which CI prints on
+exists. The slave OTA has a schematic too, held to the linear-range row through `benches/ota.sp`.
+The whole integrator has a schematic (`iguana_ladder.blocks.integrator`, doc/integrator.rst),
+with its level shifters, output stage and code drivers, which sign-off holds to the tau rows
+through `benches/tau.sp` and to the capacitance row through the `mim` bench. Everything else of the specification is listed in `signoff/pending`, which CI prints on
 every run.
 
 | primitive | module | test cell | what it is |
@@ -64,6 +68,11 @@ sets the tail current for 5 nA/V from the kit's slope factors, `make tau-table` 
 every code, and `make ota-bench` writes the Gm bench. `make ota-mismatch SAMPLES=N` runs that
 bench over N mismatch samples. `make study-ota-corners`, `make study-ota-junction` and
 `make study-ota-mismatch SAMPLES=N` write the tables under doc/ota/.
+
+For the integrator, `make tau-start` writes the tau bench's start values at each corner and
+input level, `make tau-bench` writes the bench, and `make tau-record` runs it at the three corners through
+`signoff sim` and records its tau for the tests. `make study-integrator-headroom` and
+`make check-low-current` write doc/integrator/headroom.rst and doc/integrator/low_current.rst.
 
 The offset of the two splitter sides is studied in doc/side_matching.rst, from the side-path
 bench (`iguana_ladder.benches.side_path`). `make study-side-matching` samples it by device group,
