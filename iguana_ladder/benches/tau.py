@@ -8,7 +8,7 @@ from ..blocks.integrator import IntegratorCell
 from ..sizing.ota import bias_lines, read_tail_current
 from .division import BIAS, StartError
 from .side_trim import IMS
-from .tau_figures import CODES, FILE, INPUTS, TauFigureError, read_sweep, tau_from_sweep
+from .tau_figures import CODES, FILE, INPUTS, TauFigureError, taus
 
 START_TABLE = Path(__file__).resolve().parent / "tau_start.csv"
 SWEEP = "dec 5 1e-3 100"  # points a decade, Hz
@@ -23,9 +23,7 @@ SPLITTER_NODES = ("r4", "sa", "sb", *[f"xsplitter.{side}.{node}" for side in ("x
                                       for node in ("n1", "n2", "dis1", "dis2", "dis3")], "xsplitter.xptat.pg")
 OUTSTAGE_NODES = ("oa", "ob", *[f"xoutstage.{node}" for node in ("ga", "gb", "y", "gm", "xi", "xo", "co", "cs", "vc",
                                                                  "pbias")])
-# out, the wells and the replica's copy of the input's well follow the input. The copy is not
-# named cm, the OTA bench's name, because a nodeset on a node of that name spoilt the others' and
-# sent every operating point at ss_cold into gmin stepping.
+# out, the wells and the replica's copy of the input's well follow the input.
 INPUT_NODES = ("out", "well", "slow", "wellcopy", "xdut.wella", "xdut.wellb")
 OTA_NODES = tuple(f"xota.{node}" for node in ("cs", "xa", "xb", "ga", "gb", "da", "db", "bm", "nda", "ndb", "noa",
                                               "nob", "pa", "pb", "pda", "pdb"))
@@ -247,14 +245,7 @@ def record(folder: Path, out: Path, command: str, corners: tuple[str, ...] = COR
              "# written by `python -m iguana_ladder.benches.tau record` from each corner's sweep files.",
              "corner,inp,code,tau_s"]
     for corner in corners:
-        for inp in INPUTS:
-            for code in CODES:
-                path = folder / corner / FILE.format(inp=inp, code=code)
-                try:
-                    value = tau_from_sweep(*read_sweep(path))
-                except TauFigureError as error:
-                    raise TauFigureError(f"{path}: {error}") from None
-                lines.append(f"{corner},{inp:g},{code},{value:.6g}")
+        lines += [f"{corner},{inp:g},{code},{value:.6g}" for (inp, code), value in taus(folder / corner).items()]
     out.write_text("\n".join(lines) + "\n")
 
 

@@ -76,21 +76,26 @@ def nonmonotonic_steps(taus: list[float]) -> int:
     return sum(1 for a, b in zip(taus, taus[1:]) if not b > a)
 
 
-def figures(folder: Path) -> list[tuple[str, float]]:
-    taus = {}
+def taus(folder: Path) -> dict[tuple[float, int], float]:
+    """tau of every input level and code from a run folder's sweep files."""
+    found = {}
     for inp in INPUTS:
         for code in CODES:
             path = folder / FILE.format(inp=inp, code=code)
             sweep = read_sweep(path)
             try:
-                taus[inp, code] = tau_from_sweep(*sweep)
+                found[inp, code] = tau_from_sweep(*sweep)
             except TauFigureError as error:
                 raise TauFigureError(f"{path}: {error}") from None
+    return found
 
-    found = [("top_s", taus[inp, CODES[-1]]) for inp in INPUTS]
-    found += [("code0_s", taus[inp, CODES[0]]) for inp in INPUTS]
-    found += [("nonmonotonic_steps", nonmonotonic_steps([taus[inp, code] for code in CODES])) for inp in INPUTS]
-    found += [("tau_s", taus[inp, code]) for inp in INPUTS for code in CODES]
+
+def figures(folder: Path) -> list[tuple[str, float]]:
+    taus_found = taus(folder)
+    found = [("top_s", taus_found[inp, CODES[-1]]) for inp in INPUTS]
+    found += [("code0_s", taus_found[inp, CODES[0]]) for inp in INPUTS]
+    found += [("nonmonotonic_steps", nonmonotonic_steps([taus_found[inp, code] for code in CODES])) for inp in INPUTS]
+    found += [("tau_s", taus_found[inp, code]) for inp in INPUTS for code in CODES]
     return found
 
 

@@ -117,8 +117,8 @@ class OutstageCell:
                   *[device_line(f"CGO{k}", "vdd", "co", "vdd", "vdd", PFET, *self.gate_cap) for k in range(self.gate_caps)]]
 
         # BALANCE
-        # At 85 C the n+ junctions on y and under it leak more than side B carries at code 15, so
-        # a p+ junction in a well at vdd feeds y back. Its twin on out keeps the two paths alike.
+        # At ff_hot the n+ junctions on y and under it leak about 1.1 pA, nearly the 1.4 pA that
+        # side B carries at code 15, so a p+ junction in a well at vdd feeds y back. Its twin on out keeps the two paths alike.
         lines += [device_line(f"DUMMY{tag}", node, "vdd", node, "vdd", PFET, *self.dummy)
                   + junctions(self.dummy[0], shared=False) for tag, node in (("Y", "y"), ("OUT", "out"))]
         lines += self.mirror_lines("MIN", "xi") + self.mirror_lines("MOUT", "xo")
