@@ -6,7 +6,9 @@ SETUP := $(BUILD)/.setup
         study-splitter study-splitter-r2r study-splitter-headroom study-splitter-ptat study-splitter-loops \
         ota-sizing ota-bench ota-mismatch tau-table study-ota-junction study-ota-mismatch study-ota-corners \
         study-division-gmin study-side-matching study-side-trim study-side-chop study-side-leakage \
-        check-low-current tau-start tau-bench tau-record study-integrator-headroom
+        check-low-current tau-start tau-bench tau-record study-integrator-headroom \
+        supply-bench supply-record study-supply-blocks temp-start temp-bench temp-record study-temp-models \
+        tau-gmin rcomp-table
 
 all: build
 
@@ -61,11 +63,41 @@ tau-start: $(SETUP)
 tau-bench: $(SETUP)
 	$(PYTHON) -m iguana_ladder.benches.tau deck benches/tau.sp
 
+supply-bench: $(SETUP)
+	$(PYTHON) -m iguana_ladder.benches.supply deck benches/supply.sp
+
 # The tests hold tau at tt against a hand calculation from this record.
 tau-record: build
 	signoff sim signoff/integrator.toml tau --schematic --out $(BUILD)/tau_record
 	$(PYTHON) -m iguana_ladder.benches.tau record $(BUILD)/tau_record/spec/tau tests/cases/tau.csv \
 	    --command "signoff sim signoff/integrator.toml tau --schematic"
+
+# The tests hold the supply current at tt against a sum of the bias currents from this record.
+supply-record: build
+	signoff sim signoff/integrator.toml supply --schematic --out $(BUILD)/supply_record
+	$(PYTHON) -m iguana_ladder.benches.supply record $(BUILD)/supply_record/spec/supply tests/cases/supply.csv \
+	    --command "signoff sim signoff/integrator.toml supply --schematic"
+
+# R_comp at each corner, which the tests' hand figure of tau takes.
+rcomp-table: $(SETUP)
+	$(PYTHON) -m iguana_ladder.sizing.loop --work $(BUILD)/sizing/rcomp
+
+# The temperature bench starts each temperature from its own nodesets, found from 27 C outwards.
+temp-start: $(SETUP)
+	$(PYTHON) -m iguana_ladder.benches.temp start --work $(BUILD)/sizing/temp_start
+
+temp-bench: $(SETUP)
+	$(PYTHON) -m iguana_ladder.benches.temp deck benches/temp.sp
+
+# The tests hold the drift of tau at code 0 against R_comp's from this record.
+temp-record: build
+	signoff sim signoff/integrator.toml temp --schematic --corner tt --out $(BUILD)/temp_record
+	$(PYTHON) -m iguana_ladder.benches.temp record $(BUILD)/temp_record/spec/temp/tt tests/cases/temp.csv \
+	    --command "signoff sim signoff/integrator.toml temp --schematic --corner tt"
+
+# The tests hold tau at gmin of 1e-15 S against these runs at 1e-16 S, at tt and ss_cold.
+tau-gmin: build
+	$(PYTHON) -m iguana_ladder.benches.tau gmin tests/cases/tau_gmin_1e-16.csv --gmin 1e-16 --work $(BUILD)/tau_gmin
 
 # MISMATCH
 # Fixed-seed mismatch samples of the division bench at tt, on the schematic until the splitter is drawn.
@@ -125,6 +157,9 @@ study-splitter-loops: $(SETUP)
 study-division-gmin: $(SETUP)
 	$(PYTHON) studies/division_gmin.py --out doc/splitter/gmin.rst --work $(BUILD)/studies/division_gmin
 
+study-temp-models: build
+	$(PYTHON) studies/temp_models.py --out doc/integrator/temp_models.rst --work $(BUILD)/studies/temp_models
+
 study-ota-junction: $(SETUP)
 	$(PYTHON) studies/ota_junction.py --out doc/ota/junction.rst --work $(BUILD)/studies/ota_junction
 
@@ -138,10 +173,27 @@ study-ota-corners: build
 study-integrator-headroom: $(SETUP)
 	$(PYTHON) studies/integrator_headroom.py --out doc/integrator/headroom.rst --work $(BUILD)/studies/integrator_headroom --jobs $(STUDY_JOBS)
 
+# Each block's own supply current from a rewritten copy of the schematic, one run a corner.
+study-supply-blocks: $(SETUP)
+	$(PYTHON) studies/supply_blocks.py --out doc/integrator/supply.rst --work $(BUILD)/supply_blocks --jobs 3
+
 # Every FET of the integrator under 100 pA at code 15, ff_hot and tt at 85 C, against a copy of
 # itself at zero gate drive. Misses are listed in the document and do not fail the target.
 check-low-current: build
 	$(PYTHON) -m iguana_ladder.benches.low_current --out doc/integrator/low_current.rst --work $(BUILD)/checks/low_current
+
+# The master-slave bias's two loops on the integrator schematic, three runs at once. The margin
+# check writes the record that the start-up check takes its maximum step from, and both rewrite
+# doc/integrator/loop_checks.rst from the two records.
+.PHONY: check-loop-margin check-loop-startup
+
+check-loop-margin: $(SETUP)
+	$(PYTHON) -m iguana_ladder.benches.loop_margin --work $(BUILD)/loops_margin --record tests/cases/loop_margin.csv \
+	    --out doc/integrator/loop_checks.rst
+
+check-loop-startup: $(SETUP)
+	$(PYTHON) -m iguana_ladder.benches.loop_startup --work $(BUILD)/loops_startup --margins tests/cases/loop_margin.csv \
+	    --record tests/cases/loop_startup.csv --out doc/integrator/loop_checks.rst
 
 # SIDE MATCHING
 # Outside CI. The budget runs 200 fixed-seed samples of the side path with one device group's

@@ -657,3 +657,59 @@ ff_hot, the stability of the three hold loops after a 20% step (overshoot 33 to 
 within 0.2 s), the stage's supply current (71 to 82 nA), the signs of its loops, or the stage
 with ``out`` held low at start-up (DC only). Noise, the signal peaks at code 15 and the
 splitter's own capacitance and leakage on ``oa`` and ``ob`` were not in its runs.
+
+Fourth review: master-slave loop, bias and the remaining benches
+----------------------------------------------------------------
+
+One reviewer, new to the plan, read the specification, the plan after its change for the
+master-slave loop, the bias distribution, the built output stage and the trim, and the earlier
+findings. It worked cases by hand from the schematic figures and the kit's model cards and ran no
+simulation. Its fixes are folded into the plan, and the last column says where each stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 44 10 42
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, and the run that tests it
+   * - M1
+     - Power-up at tt, code 0, with ``out`` at 0 V and ``inp`` at 1.0 V. A gate line made for a
+       1.0 V common mode sits near 0.86 V, the out-side well near 0.1 V clamps the common source
+       about 0.55 V over it, both input devices are off and the tail flows into the well. ``out``
+       rises at about 3.6 mV/s and escapes after about 12 s (7 to over 200 s), against the 5 s
+       startup_settle row. At ff_hot ``out`` need not leave 0 V.
+     - critical
+     - Open under ``unbuilt:bench:startup``. ``gm_bias`` makes ``vg`` from the master, whose wells
+       follow ``inp``, so the lock is still possible. The cell leaves room for the preset: its
+       R_comp buffer holds the node ``mid`` on ``inp`` with only a gate on ``inp``, and a switch
+       from ``mid`` to ``out`` can hold ``out`` there until the loop has settled. The start-up
+       bench runs the case at tt and ff_hot.
+   * - M2
+     - Two master nodes one native Vgs from ``inp`` (up to 0.19 V at ff_hot), followed by the
+       master's own followers, would put the master's wells 0.15 to 0.23 V over the slave's. With
+       I_R / I_ms of 200, tau at code 15 at ff_hot is about 5.06 s by hand, at the stretch row.
+     - minor
+     - ``gm_bias`` centres the master's inputs on ``inp`` with a unity-gain buffer and follows
+       them with shifters matched to the slave's. I_R / I_ms is 240 by unit count, which leaves
+       ff_hot well over 5 s. The tau bench runs on the loop and prints ``gm_master_na_per_v`` and
+       ``gm_slave_na_per_v`` (doc/integrator.rst, Master-slave loop).
+   * - M3
+     - The flow table gave 3 + 2 + 3 + 10 minutes on 8 cores, 61.5 minutes on 2 at 3.9 times,
+       and the new benches add whole-integrator runs.
+     - major
+     - Every step has a 2-core budget, and a change that adds a bench times the whole
+       ``.ci/run`` under ``taskset -c 0,1`` (doc/integrator.rst, Run time).
+   * - M4
+     - Each master output carries the pair's 2.1 nA, so their 0.90% (1 sigma) difference is
+       18.9 pA against I_ms of 0.5 nA, 3.8% of Gm and tau, about 8% at the worst of 40 samples.
+     - minor
+     - No fix in the cell. The calibration's tau table absorbs it, and no row judges tau over
+       mismatch.
+   * - M5
+     - 40 samples of a leakage bench set and read at 27 C each read at most half a trim step
+       (2.7 to 3.9 mV), while the study's worst is 18.8 mV at 85 C.
+     - minor
+     - Open under ``unbuilt:bench:leakage``: each sample's words are set at 27 C and kept at
+       0 and 85 C in the same run, and the figure is the worst of the three temperatures.

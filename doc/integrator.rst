@@ -9,9 +9,10 @@ inverting side makes the block a first-order low-pass from ``inp`` with
 tau = C / (a Gm / D + go + gg), where a is the level shifters' gain.
 
 The cells are ``shifter``, ``slave_ota`` (the ``ota`` cell without its quiescent sources, as
-the side-matching study chose), ``trim``, ``code_drv``, ``splitter``, ``outstage`` and
-``cap_array``, all in ``iguana_ladder/blocks/``. None of them is drawn yet except the capacitor
-array (doc/cap_array.rst).
+the side-matching study chose), ``trim``, ``code_drv``, ``splitter``, ``outstage``,
+``cap_array``, ``gm_bias`` (the master-slave loop) and ``bias_dist``, all in
+``iguana_ladder/blocks/``. None of them is drawn yet except the capacitor array
+(doc/cap_array.rst).
 
 Ports
 -----
@@ -41,13 +42,6 @@ Ports
    * - ``trim0`` to ``trim5``, ``trim6``
      - in
      - side trim magnitude and sign, a high sign sources into side A's input
-   * - ``vctrl``, ``vg``
-     - in
-     - the OTA's tail control and the pair's gate line, from the bench until the master-slave
-       loop exists
-   * - ``ims``
-     - in
-     - the trim's 0.5 nA reference, from the bench until the bias distribution exists
 
 The strobe that will latch ``code`` and the trim word together is not built, so both words act
 at once.
@@ -63,6 +57,87 @@ bias line. Without them the input devices' p+ junctions drew about 16 pA from ea
 W 10 um devices at 50 nA), so the wells sit up to 0.19 V over the node they copy, and its gain
 is 0.854 at tt. The shifters' own offset and their start-up are not studied yet
 (``unbuilt:cell:shifter``).
+
+Master-slave loop
+-----------------
+
+``gm_bias`` holds a copy of the slave OTA, the master, at a transconductance of I_ms / dV_ref, and
+both OTAs take their tails from its line ``vctrl``, so
+
+    a Gm = I_ms / dV_ref = (I_ms / I_R) / R_comp,    tau(k) = C D(k) R_comp (I_R / I_ms)
+
+and tau follows R_comp x C over temperature and corners.
+
+- R_comp is 48 pieces of res_high_po, W 0.35 um and L 20 um, in two halves (1.001 MOhm at tt).
+  A five-transistor buffer holds the middle ``mid`` on ``inp``, with only its gate on ``inp``.
+  ``bias_dist`` sources I_R into the top end ``rtop`` and sinks it from the bottom end
+  ``rbottom``, so the ends sit dV_ref / 2 either side of ``inp`` (fourth review M2), and the
+  buffer supplies only the difference of the two copies.
+- Each end reaches one of the master's wells through a shifter matched to the slave's, so the
+  master sees the same gain a and the same common mode.
+- The master's ``ob`` drains into an nfet diode from which ``bias_dist`` also sinks I_ms, and
+  the diode's copy takes the rest from ``oa`` at node ``ka``. ``ka`` carries four pfet gates of
+  W 20 um, L 20 um and drives an nfet on the tails' diode, so ``vctrl`` moves until ``ob`` minus
+  ``oa`` is I_ms. The driver's current is limited by two bias-line units, because without the
+  limit a DC solution at ff_hot latched with the master's sources forward into its wells and the
+  tail at its maximum.
+- A start-up switch pulls on ``vctrl`` while a tail device's copy carries nothing, since with
+  the tails off nothing drives ``ka``.
+- The pair's gate line ``vg`` comes from a symmetrical amplifier that compares the master's
+  sources with its wells. Its source side is 27 times wider, so it settles with the sources
+  about 3 UT under the wells. It drives ``vg`` from both rails, because ``vg`` sinks the four gate
+  diodes' current at any common mode.
+
+The operating points below are the tau bench's start values at code 0 (``make tau-start``).
+"Under the wells" is the mean of the two wells less the mean of the two sources.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - dV_ref (mV)
+     - ``vg`` (V) at 0.6, 0.8, 1.0 V
+     - ``vctrl`` (V)
+     - master's sources under its wells (mV)
+     - slave's sources under its wells (mV)
+   * - tt
+     - 109.7 to 110.1
+     - 0.283, 0.424, 0.567
+     - 1.445
+     - 80 to 82
+     - 68 to 76
+   * - ss_cold
+     - 112.9 to 113.7
+     - 0.073, 0.210, 0.349
+     - 1.133
+     - 67 to 71
+     - 57 to 68
+   * - ff_hot
+     - 106.3 to 106.5
+     - 1.969 to 1.972
+     - 1.840
+     - 192 to 201
+     - 189 to 198
+
+At ff_hot the gate-line amplifier runs out of range and ``vg`` sits near ``vdd``. There the
+input devices carry a side's current even with their gates at the common source, which the
+gate copies do not let them pass, so the sources settle about 0.2 V under the wells, reverse
+biased. Both OTAs share this state, so the master still sets the slave's Gm. The OTA's own
+Gm bench still runs on the bench's gate line, and its linear range with this gate line at
+ff_hot has not been run.
+
+Bias distribution
+-----------------
+
+``bias_dist`` copies ``ibias`` once through a pfet mirror into two local nfet diodes, one of a
+single unit (W 2 um, L 8 um) and one of 20 such units in parallel. I_R is 12 copies of the
+single unit and I_ms one copy of the wide diode's unit, so I_R / I_ms is 240 by unit count.
+Every unit carries a short device on its gate that holds its drain about 3.5 UT up, so the
+diodes and the copies see the same drain. Copied straight from ``ibias``, whose diode's drain
+sits a Vgs up, the lvt units carried 12% less than their count, and a string of 20 units in
+series, the first form of I_ms, carried 22% more than a twentieth. A third copy sources the
+trim's reference ``ims``. The splitter, the output stage and the shifters take their sinks from
+the ``ibias`` line directly, as before.
 
 Output stage
 ------------
@@ -134,15 +209,21 @@ analysis from ``inp`` to ``out`` from 1 mHz to 100 Hz at 5 points a decade, at e
 spacing. It prints ``top_s``, ``code0_s`` and ``nonmonotonic_steps`` for each input level and
 ``tau_s`` for every code.
 
-- ``vctrl`` and ``vg`` come from the OTA bench's bias. The gate line's replica sits on the
-  input's well through 1 GOhm and 1 F, so it follows the input at DC only. A gate line that
-  followed ``inp`` at AC put a zero into the response through the gate-to-well capacitance of
-  the input devices (about 1.3 pF) before the shifters were in, and the master-slave loop that
-  will set the line is not built.
-- Every operating point starts from nodesets of 29 loop nodes, from
-  ``iguana_ladder/benches/tau_start.csv`` (``make tau-start``). The deck picks the values of the
-  corner by ``vdd`` and those of the input level by the parameter ``vin``, which a reset changes
-  between input levels. From other values an operating point took a minute of gmin stepping.
+- ``vctrl`` and ``vg`` come from the master-slave loop, and ``ibias`` is the only bias source.
+  At each input level an operating point at code 0 prints ``gm_master_na_per_v``, the master's
+  a Gm from its output currents over dV_ref. The post script prints ``gm_slave_na_per_v``, the
+  slave's a Gm as C D(0) / tau(0), with C read from a copy of ``cap_array`` on a bench source.
+  The master's figure reads device currents by their schematic names, so it needs the schematic.
+- Every operating point starts from nodesets of about 100 core nodes and of every node of the
+  trim that codes 0 and 15 share, 188 in all, from ``iguana_ladder/benches/tau_start.csv``
+  (``make tau-start``). The deck picks the values of the corner by ``vdd`` and those of the
+  input level by the parameter ``vin``, which a reset changes between input levels. With the
+  loop in place, the core nodes alone left ss_cold and ff_hot in minutes of gmin stepping even
+  from their own solution, because the trim's parked and idle nodes are defined only by junction
+  leakage. Nodesets on all 1,025 such nodes converged too, but each point took five times as
+  long.
+- gmin is 1e-15 S. At 1e-16 S ff_hot fell into two minutes of gmin stepping from its own
+  solution.
 - The deck runs ngspice's KLU solver, because the default solver reordered the matrix at each
   analysis, a third of each operating point's time.
 
@@ -157,29 +238,49 @@ a run, as recorded in ``tests/cases/tau.csv`` (``make tau-record``). Each cell g
      - tau at code 0 (s)
      - tau at code 15 (s)
      - non-monotonic steps
+     - master's a Gm (nA/V)
+     - slave's a Gm (nA/V)
    * - tt
-     - 0.268, 0.267, 0.267
-     - 7.65, 7.62, 7.61
+     - 0.281, 0.282, 0.283
+     - 7.99, 8.02, 8.05
      - 0, 0, 0
+     - 4.081, 4.071, 4.063
+     - 3.944, 3.927, 3.913
    * - ss_cold
-     - 0.287, 0.285, 0.285
-     - 8.17, 8.13, 8.12
+     - 0.344, 0.346, 0.348
+     - 9.79, 9.85, 9.90
      - 0, 0, 0
+     - 3.752, 3.736, 3.724
+     - 3.616, 3.594, 3.574
    * - ff_hot
-     - 0.181, 0.181, 0.180
-     - 5.16, 5.15, 5.13
+     - 0.225, 0.225, 0.226
+     - 6.41, 6.43, 6.44
      - 0, 0, 0
+     - 4.476, 4.471, 4.467
+     - 4.346, 4.334, 4.328
 
-The response is first order over four decades: at tt and code 0 the first-order estimate
-Im(1/H) / (w Re(1/H)) stays at 0.2661 s from 1 mHz to 4 Hz. The runs took 71 to 130 s each on one
-thread, three at once, against the 10 s a bench run may take, so that limit is missed and the
-figure stands in the pending reason of ``tau_top``. At tt and ss_cold the same runs with gmin at
-1e-17 S moved no tau by more than 0.02% (``tests/cases/tau_gmin_1e-17.csv``).
+The slave's a Gm is 3.1 to 3.8% under the master's. Part of it is the master's view of the
+characteristic, a large-signal Gm over dV_ref of 110 mV against the slave's incremental Gm at
+zero, and part is the master's outputs, which sit in deep saturation on the sense diodes while
+the slave's sit about 4.6 UT under ``vdd`` on the splitter's inputs (1% by the weak-inversion
+saturation factor). The gap moves by 0.7 points from ss_cold to ff_hot.
 
-By hand at tt, C (17.30 pF, the array at tt) x D(15) (1821.43) / (Gm x a) with Gm of 4.817 nA/V
-from the OTA bench at 0.8 V and a of 0.854 gives 7.66 s, against 7.59 s from the bench at 0.8 V
-(``tests/test_integrator.py``). Without the shifters' gain in it the hand figure would be
-6.54 s.
+By hand, tau(k) = C D(k) R_comp (I_R / I_ms) with C of the array at the corner, R_comp as drawn
+at the corner's process, passives and temperature (``make rcomp-table``: 1001.4, 1089.2 and
+912.3 kOhm at tt, ss_cold and ff_hot) and I_R / I_ms of 240 by unit count gives 0.266, 0.325 and
+0.214 s at code 0 and 7.57, 9.26 and 6.09 s at code 15. The bench at 0.8 V reads 5.4 to 6.5%
+longer at every corner and both codes (``tests/test_integrator.py``). At tt I_ms came out 2%
+over its count on the master's sense diode, and the slave's Gm sits 3.5% under the master's.
+
+At code 15 ff_hot keeps 28% over the tau_top_paper row's 5 s, so I_R / I_ms of 240 leaves more
+than the 10% margin asked for. The runs took about 5 minutes for the three corners at once on a
+machine loaded with other runs (a point takes 2.5 to 9 s, ff_hot being slowest), against the 10 s
+a bench run may take, so that limit is missed and the figure stands in the pending reason of
+``tau_top``. At tt and ss_cold the same runs with gmin at 1e-16 S are recorded in
+``tests/cases/tau_gmin_1e-16.csv`` (``make tau-gmin``). They move tau at codes 14 and 15 by up
+to 0.20%, against the 0.1% that a tenfold finer gmin may move a figure, because the junctions'
+gmin on ``out`` adds a few fS beside gm_eff of 2.2 pA/V. This is a listed miss in
+``tests/test_integrator.py``; 19 of the 96 values move by more than 0.1%.
 
 Headroom
 --------

@@ -11,7 +11,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from iguana_ladder import spice  # noqa: E402
 from iguana_ladder.benches.tau import OPTIONS, bench_lines, code_lines, read_start, start_lines  # noqa: E402
 from iguana_ladder.blocks.integrator import IntegratorCell  # noqa: E402
-from iguana_ladder.sizing.ota import read_tail_current  # noqa: E402
 
 PASS_MARGIN = 0.1  # V, the least source-drain voltage of side A's pass device
 CODES = (0, 15)
@@ -50,7 +49,7 @@ def deck(case: Case, code: int) -> str:
     cell = IntegratorCell()
     lines = [f"* integrator headroom at {case.name}, code {code}", spice.kit_corner(case.process, case.passives),
              f".temp {case.temp:g}", f".param vdd={case.vdd:g}", cell.spice(),
-             *bench_lines(cell, read_tail_current(), INPUT), *start_lines(read_start()), OPTIONS,
+             *bench_lines(cell, INPUT), *start_lines(read_start()), OPTIONS,
              ".control", *code_lines(code, cell.drivers.bits), "op"]
     for k, (_, expression) in enumerate(NODES + DEVICES):
         lines += [f"let value = {expression}", f"echo value{k} = $&value"]

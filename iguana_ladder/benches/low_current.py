@@ -5,7 +5,6 @@ from pathlib import Path
 
 from .. import spice
 from ..blocks.integrator import IntegratorCell
-from ..sizing.ota import read_tail_current
 from .tau import OPTIONS, bench_lines, code_lines, read_start, start_lines
 
 PICO = 1e-12
@@ -153,11 +152,11 @@ def fets(devices: list[KitDevice]) -> list[KitDevice]:
     return chosen
 
 
-def op_deck(cell: IntegratorCell, tail: float, drops: dict[str, dict[str, float]], corner: spice.Corner,
+def op_deck(cell: IntegratorCell, drops: dict[str, dict[str, float]], corner: spice.Corner,
             devices: list[KitDevice]) -> str:
     lines = [f"* low-current devices of the integrator at {corner.name}",
              spice.kit_corner(corner.process, corner.passives), f".temp {corner.temp}", f".param vdd={corner.vdd}",
-             cell.spice(), *bench_lines(cell, tail, INPUT), *start_lines(drops), OPTIONS,
+             cell.spice(), *bench_lines(cell, INPUT), *start_lines(drops), OPTIONS,
              ".control", *code_lines(CODE, cell.drivers.bits), "op"]
     for index, device in enumerate(devices):
         lines += [f"echo {quantity}{index} = $&{device.vector(quantity)}" for quantity in QUANTITIES]
@@ -321,7 +320,7 @@ def check(corner: spice.Corner, work: Path, cell: IntegratorCell | None = None,
     drops = read_start() if drops is None else drops
     folder = work / corner.name
     devices = fets(kit_devices(cell.spice(), cell.name))
-    found = spice.run(op_deck(cell, read_tail_current(), drops, corner, devices), folder, "op")
+    found = spice.run(op_deck(cell, drops, corner, devices), folder, "op")
     points = read_points(found, devices)
     low = [point for point in points if abs(point.id) < LOW]
     zeros = zero_drive(corner, low, folder)

@@ -7,6 +7,8 @@ from pathlib import Path
 INPUTS = (0.6, 0.8, 1.0)
 CODES = range(16)
 FILE = "tau_inp{inp:.1f}_code{code}.txt"
+CAP_FILE = "tau_inp{inp:.1f}_cap.txt"
+CAP_COLUMNS = ("frequency", "i(vcap)", "i(vcap)")
 COLUMNS = ("frequency", "v(out)", "v(out)")  # wrdata gives the real and the imaginary part under one name
 CROSSING = -45.0
 
@@ -15,14 +17,14 @@ class TauFigureError(ValueError):
     pass
 
 
-def read_sweep(path: Path) -> tuple[list[float], list[complex]]:
-    """Frequency and complex v(out) from a file that ngspice's wrdata wrote with one scale column
-    and vector names."""
+def read_sweep(path: Path, columns: tuple[str, str, str] = COLUMNS) -> tuple[list[float], list[complex]]:
+    """Frequency and one complex vector from a file that ngspice's wrdata wrote with one scale
+    column and vector names."""
     if not path.is_file():
         raise TauFigureError(f"{path} does not exist")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or tuple(name.lower() for name in lines[0]) != COLUMNS:
-        raise TauFigureError(f"{path} does not start with the columns {' '.join(COLUMNS)}")
+    if not lines or tuple(name.lower() for name in lines[0]) != columns:
+        raise TauFigureError(f"{path} does not start with the columns {' '.join(columns)}")
     frequencies, response = [], []
     for number, fields in enumerate(lines[1:], start=2):
         try:
@@ -90,12 +92,31 @@ def taus(folder: Path) -> dict[tuple[float, int], float]:
     return found
 
 
+def capacitance(path: Path) -> float:
+    """C in F of the array's copy from its AC current at the sweep's first point, for 1 V."""
+    frequencies, currents = read_sweep(path, CAP_COLUMNS)
+    if not currents or not frequencies[0] > 0 or abs(currents[0]) == 0:
+        raise TauFigureError(f"{path} holds no current")
+    return abs(currents[0].imag) / (2 * math.pi * frequencies[0])
+
+
+def slave_gm(tau_code0: float, capacitance_f: float, division: float) -> float:
+    """The slave's a Gm in A/V from tau at code 0, C D(0) / tau, which leaves out go and gg."""
+    if not (tau_code0 > 0 and capacitance_f > 0 and division > 0):
+        raise TauFigureError("tau, C and D must be positive")
+    return capacitance_f * division / tau_code0
+
+
 def figures(folder: Path) -> list[tuple[str, float]]:
+    from ..sizing.division import read_table
     taus_found = taus(folder)
     found = [("top_s", taus_found[inp, CODES[-1]]) for inp in INPUTS]
     found += [("code0_s", taus_found[inp, CODES[0]]) for inp in INPUTS]
     found += [("nonmonotonic_steps", nonmonotonic_steps([taus_found[inp, code] for code in CODES])) for inp in INPUTS]
     found += [("tau_s", taus_found[inp, code]) for inp in INPUTS for code in CODES]
+    division = float(read_table()[CODES[0]])
+    found += [("gm_slave_na_per_v", slave_gm(taus_found[inp, CODES[0]], capacitance(folder / CAP_FILE.format(inp=inp)),
+                                             division) * 1e9) for inp in INPUTS]
     return found
 
 

@@ -1,7 +1,9 @@
 from dataclasses import dataclass, field
 
 from ..primitives.mim import MimArray
+from .bias_dist import BiasDistCell
 from .code_drv import CodeDriverCell
+from .gm_bias import GmBiasCell
 from .ota import OtaCell
 from .outstage import OutstageCell
 from .shifter import ShifterCell
@@ -17,9 +19,9 @@ class IntegratorCell:
     capacitor on out.
 
     out is fed back through its shifter to the OTA's ina, so the loop is a first-order low-pass
-    from inp. The side trim sources or sinks its word's current at side A's input. Until the
-    master-slave loop and the bias distribution exist, vctrl, the pair's gate line vg and the
-    trim's reference ims are ports.
+    from inp. The side trim sources or sinks its word's current at side A's input. The
+    master-slave loop sets the tails' line vctrl and the pair's gate line vg of both OTAs, and
+    the bias distribution feeds it and the trim from ibias.
     """
 
     name: str = "integrator"
@@ -29,13 +31,15 @@ class IntegratorCell:
     trim: TrimCell = field(default_factory=TrimCell)
     drivers: CodeDriverCell = field(default_factory=CodeDriverCell)
     shifter: ShifterCell = field(default_factory=ShifterCell)
+    bias: GmBiasCell = field(default_factory=GmBiasCell)
+    distribution: BiasDistCell = field(default_factory=BiasDistCell)
     capacitor: MimArray = CAP_ARRAY
 
     @property
     def ports(self) -> tuple[str, ...]:
         codes = [f"code{k}" for k in range(self.drivers.bits)]
         trims = [f"trim{k}" for k in range(self.trim.bits + 1)]
-        return ("vdd", "vss", "inp", "out", *codes, "ibias", *trims, "vctrl", "vg", "ims")
+        return ("vdd", "vss", "inp", "out", *codes, "ibias", *trims)
 
     def spice(self) -> str:
         bits = self.drivers.bits
@@ -51,7 +55,9 @@ class IntegratorCell:
                  f"Xsplitter vdd vss sa sb oa ob {drives} ibias r4 {self.splitter.name}",
                  f"Xoutstage vdd vss oa ob out r4 ibias {self.outstage.name}",
                  f"Xcap out vss {self.capacitor.name}",
+                 f"Xbias vdd vss inp ibias rtop rbottom sense vctrl vg {self.bias.name}",
+                 f"Xdist vdd vss ibias rtop rbottom sense ims {self.distribution.name}",
                  f".ends {self.name}"]
         parts = [self.shifter.spice(), self.ota.spice(), self.trim.spice(), self.drivers.spice(), self.splitter.spice(),
-                 self.outstage.spice(), self.capacitor.spice()]
+                 self.outstage.spice(), self.capacitor.spice(), self.bias.body(), self.distribution.spice()]
         return "".join(parts) + "\n".join(lines) + "\n"

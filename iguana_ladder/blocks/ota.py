@@ -38,8 +38,12 @@ class OtaCell:
     mirror_units: int = 4
     nfet_cascode: tuple[float, float] = (16.0, 0.5)  # um, over each nfet mirror unit
     pfet_cascode: tuple[float, float] = (40.0, 0.5)  # um, under each diode unit of the pfet mirror
+    probes: bool = False  # the pair's sources xa and xb as ports, for the master's gate-line servo
 
-    ports = ("vdd", "vss", "ina", "inb", "vctrl", "vg", "oa", "ob")
+    @property
+    def ports(self) -> tuple[str, ...]:
+        base = ("vdd", "vss", "ina", "inb", "vctrl", "vg", "oa", "ob")
+        return (*base, "xa", "xb") if self.probes else base
 
     def __post_init__(self):
         if self.copy_units >= self.source_units:

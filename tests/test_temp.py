@@ -1,0 +1,150 @@
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from iguana_ladder.benches import temp
+from iguana_ladder.benches.division import StartError
+from iguana_ladder.benches.tau import CORE_NODES
+from iguana_ladder.benches.tau_figures import TauFigureError
+from iguana_ladder.benches.temp_figures import (CODES, FILE, RCOMP_FILE, TEMPERATURES, deviation, figures,
+                                                 read_record_lines)
+from iguana_ladder.blocks.integrator import IntegratorCell
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# SWEEPS
+
+def sweep(path: Path, tau: float, column: str = "v(out)", points: int = 26) -> None:
+    rows = [f"frequency {column} {column}"]
+    for k in range(points):
+        frequency = 1e-3 * 10 ** (k / 5)
+        value = 1 / complex(1, 2 * math.pi * frequency * tau)
+        rows.append(f"{frequency:.6e} {value.real:.9e} {value.imag:.9e}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def current(path: Path, kohm: float) -> None:
+    rows = ["frequency i(vrcomp) i(vrcomp)"] + [f"{1e-3 * 10 ** (k / 5):.6e} {-1 / (kohm * 1e3):.9e} 0"
+                                                  for k in range(26)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def folder_with(tmp_path: Path, scale: dict[float, float]) -> Path:
+    """Sweeps of every code and temperature, tau(code) = 0.25 s x 1.2^code times scale[temperature]."""
+    for celsius in TEMPERATURES:
+        for code in CODES:
+            sweep(tmp_path / FILE.format(celsius=celsius, code=code), 0.25 * 1.2 ** code * scale.get(celsius, 1.0))
+        current(tmp_path / RCOMP_FILE.format(celsius=celsius), 1000 * scale.get(celsius, 1.0))
+    return tmp_path
+
+
+def values(found: list[tuple[str, float]], name: str) -> list[float]:
+    return [value for figure, value in found if figure == name]
+
+
+def test_flat_tau_reads_no_drift(tmp_path):
+    found = figures(folder_with(tmp_path, {}))
+    assert len(values(found, "dev_pct")) == len(values(found, "dev100_pct")) == 16
+    assert max(values(found, "dev_pct")) < 1e-3
+    assert values(found, "rcomp_kohm") == pytest.approx([1000.0] * len(TEMPERATURES))
+
+
+def test_drift_just_past_the_row(tmp_path):
+    # 5.01% at 85 C reads over the tau_temperature row's 5%
+    found = figures(folder_with(tmp_path, {85: 1.0501}))
+    assert all(5.0 < value < 5.02 for value in values(found, "dev_pct"))
+
+
+@pytest.mark.parametrize("cold, hot", [(0.97, 1.01), (1.01, 0.97)])
+def test_worst_temperature_in_either_order(tmp_path, cold, hot):
+    found = figures(folder_with(tmp_path, {0: cold, 85: hot}))
+    assert values(found, "dev_pct")[0] == pytest.approx(3.0, abs=0.01)
+
+
+def test_hundred_degrees_only_in_the_stretch_figure(tmp_path):
+    found = figures(folder_with(tmp_path, {85: 1.01, 100: 1.04}))
+    assert values(found, "dev_pct")[5] == pytest.approx(1.0, abs=0.01)
+    assert values(found, "dev100_pct")[5] == pytest.approx(4.0, abs=0.01)
+
+
+def test_deviation_needs_the_reference():
+    with pytest.raises(TauFigureError):
+        deviation({0: 1.0, 85: 1.1}, (0, 85))
+    with pytest.raises(TauFigureError):
+        deviation({27: 1.0}, (0, 85))
+
+
+@pytest.mark.parametrize("change", ["missing", "short", "garbled", "rcomp"])
+def test_bad_sweep_fails(tmp_path, change):
+    folder = folder_with(tmp_path, {})
+    path = folder / FILE.format(celsius=85, code=7)
+    if change == "missing":
+        path.unlink()
+    elif change == "short":
+        sweep(path, 1.0, points=2)
+    elif change == "garbled":
+        path.write_text(path.read_text().replace("e-", "x-", 3))
+    else:
+        (folder / RCOMP_FILE.format(celsius=50)).write_text("frequency v(out) v(out)\n1 0 0\n")
+    with pytest.raises(TauFigureError):
+        figures(folder)
+
+
+def test_bad_record_fails(tmp_path):
+    path = tmp_path / "record.csv"
+    path.write_text("figure,index,value\ndev_pct,0,x\n")
+    with pytest.raises(TauFigureError):
+        read_record_lines(path)
+    path.write_text("figure,index,value\ndev_pct,1,0.5\n")
+    with pytest.raises(TauFigureError):
+        read_record_lines(path)
+    with pytest.raises(TauFigureError):
+        read_record_lines(tmp_path / "none.csv")
+
+
+# DECK
+
+def fake_drops() -> dict[str, dict[str, float]]:
+    return {name: {node: 0.5 + k / 100 for node in CORE_NODES} for k, name in enumerate(temp.COLUMNS)}
+
+
+def test_deck_writes_every_sweep_the_post_script_reads():
+    deck = temp.temp_deck(IntegratorCell(), fake_drops())
+    written = re.findall(r"^wrdata (\S+) v\(out\)$", deck, re.M)
+    assert written == [FILE.format(celsius=celsius, code=code) for celsius in TEMPERATURES for code in CODES]
+    assert re.findall(r"^wrdata (\S+) i\(vrcomp\)$", deck, re.M) == [RCOMP_FILE.format(celsius=celsius)
+                                                                      for celsius in TEMPERATURES]
+    # the temperature is set after each reset, which would undo it
+    for celsius in TEMPERATURES:
+        assert f"\nalterparam celsius = {celsius:g}\nreset\nset temp = {celsius:g}\n" in deck
+
+
+def test_start_values_follow_the_temperature():
+    lines = temp.start_lines(fake_drops())
+    assert (".nodeset v(out)={vdd - (celsius < 13.5 ? t0_0 : (celsius < 38.5 ? t1_0 : (celsius < 67.5 ? t2_0 : "
+            "(celsius < 92.5 ? t3_0 : t4_0))))}") in lines
+
+
+def test_bad_start_table_fails(tmp_path):
+    path = tmp_path / "start.csv"
+    path.write_text("node," + ",".join(temp.COLUMNS) + "\nout,1,1,1,1\n")
+    with pytest.raises(StartError):
+        temp.read_start(path)
+    with pytest.raises(StartError, match="make temp-start"):
+        temp.read_start(tmp_path / "none.csv")
+
+
+def test_copy_of_rcomp_is_the_cells():
+    cell = IntegratorCell()
+    lines = temp.rcomp_lines(cell)
+    assert len([line for line in lines if "res_high_po" in line]) == 2 * cell.bias.pieces
+    drawn = [line for line in cell.bias.spice().splitlines() if "res_high_po" in line]
+    assert {line.split(" ", 4)[4] for line in lines if "res_high_po" in line} == {line.split(" ", 4)[4] for line in drawn}
+
+
+def test_committed_bench_is_current():
+    assert (ROOT / "benches" / "temp.sp").read_text() == temp.temp_deck()
