@@ -164,11 +164,10 @@ def test_start_values_follow_the_supply_and_the_input():
     drops = {name: {node: k / 100 for node in tau.CORE_NODES} for k, name in enumerate(tau.COLUMNS)}
     lines = tau.start_lines(drops)
     # columns tt, ss_cold, ff_hot are d0, d1, d2, and the input levels 0.6, 0.8, 1.0 are _0, _1, _2
-    assert (".param start0={vdd - (vdd < 1.71 ? (vin < 0.7 ? d10_0 : (vin < 0.9 ? d11_0 : d12_0)) : "
-            "(vdd < 1.89 ? (vin < 0.7 ? d00_0 : (vin < 0.9 ? d01_0 : d02_0)) : "
-            "(vin < 0.7 ? d20_0 : (vin < 0.9 ? d21_0 : d22_0))))}") in lines
-    assert ".nodeset v(out)={start0}" in lines
-    assert any(line.startswith(".param d12_0=0.050000 ") for line in lines)
+    # the columns hold 0.00 to 0.08 in the order tt, ss_cold, ff_hot, each at 0.6, 0.8 and 1.0 V
+    assert (".nodeset v(out)={vdd - (vdd < 1.71 ? (vin < 0.7 ? 0.030000 : (vin < 0.9 ? 0.040000 : 0.050000)) : "
+            "(vdd < 1.89 ? (vin < 0.7 ? 0.000000 : (vin < 0.9 ? 0.010000 : 0.020000)) : "
+            "(vin < 0.7 ? 0.060000 : (vin < 0.9 ? 0.070000 : 0.080000))))}") in lines
     supplies = {corner.name: corner.vdd for corner in spice.CORNERS}
     assert supplies["ss_cold"] < tau.SUPPLY_SPLITS[0] < supplies["tt"] < tau.SUPPLY_SPLITS[1] < supplies["ff_hot"]
     assert INPUTS[0] < tau.INPUT_SPLITS[0] < INPUTS[1] < tau.INPUT_SPLITS[1] < INPUTS[2]

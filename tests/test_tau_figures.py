@@ -4,8 +4,8 @@ import subprocess
 import pytest
 
 from iguana_ladder.benches import tau_figures
-from iguana_ladder.benches.tau_figures import (CODES, FILE, INPUTS, TauFigureError, nonmonotonic_steps, read_sweep,
-                                               tau_from_sweep)
+from iguana_ladder.benches.tau_figures import (CAP_FILE, CODES, FILE, INPUTS, TauFigureError, nonmonotonic_steps,
+                                               read_sweep, tau_from_sweep)
 
 HEADER = " frequency       v(out)          v(out)"
 
@@ -37,10 +37,16 @@ def made_up_tau(inp, code):
     return 0.22 * (6.2 / 0.22) ** (code / 15) * (1 + 0.01 * INPUTS.index(inp))
 
 
+CAPACITANCE = 17.3e-12  # F, the array's copy in the made-up runs
+
+
 def write_run(folder):
     for inp in INPUTS:
         for code in CODES:
             write_sweep(folder / FILE.format(inp=inp, code=code), first_order(made_up_tau(inp, code)))
+        # the bench source's current into the array's copy, for 1 V
+        write_sweep(folder / CAP_FILE.format(inp=inp), lambda f: complex(0, -2 * math.pi * f * CAPACITANCE),
+                    header="frequency i(vcap) i(vcap)")
 
 
 # TAU
@@ -168,7 +174,8 @@ def test_post_script_prints_every_figure(tmp_path, monkeypatch, capsys):
     expected += [("code0_s", made_up_tau(inp, 0)) for inp in INPUTS]
     expected += [("nonmonotonic_steps", steps) for steps in (0, 0, 2)]
     expected += [("tau_s", made_up_tau(inp, code)) for inp in INPUTS for code in CODES]
-    assert len(lines) == len(expected) == 57
+    expected += [("gm_slave_na_per_v", CAPACITANCE * 64 / made_up_tau(inp, 0) * 1e9) for inp in INPUTS]
+    assert len(lines) == len(expected) == 60
     for line, (name, value) in zip(lines, expected):
         found, text = line.split(" = ")
         assert found == name
@@ -184,6 +191,20 @@ def test_post_script_takes_the_folder_as_an_argument(tmp_path, monkeypatch, caps
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert tau_figures.main([str(tmp_path)]) == 0
     assert capsys.readouterr().out.count("tau_s = ") == 48
+
+
+def test_slave_gm_by_hand():
+    # 17.3 pF x 64 / 0.2661 s is 4.161 nA/V
+    assert tau_figures.slave_gm(0.2661, 17.3e-12, 64) == pytest.approx(4.161e-9, rel=1e-3)
+    with pytest.raises(TauFigureError):
+        tau_figures.slave_gm(0.0, 17.3e-12, 64)
+
+
+def test_missing_capacitor_sweep_fails(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    (tmp_path / CAP_FILE.format(inp=0.8)).unlink()
+    assert tau_figures.main([str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
 
 
 def test_post_script_needs_a_folder(monkeypatch, capsys):

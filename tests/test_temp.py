@@ -125,8 +125,9 @@ def test_deck_writes_every_sweep_the_post_script_reads():
 
 def test_start_values_follow_the_temperature():
     lines = temp.start_lines(fake_drops())
-    assert (".nodeset v(out)={vdd - (celsius < 13.5 ? t0_0 : (celsius < 38.5 ? t1_0 : (celsius < 67.5 ? t2_0 : "
-            "(celsius < 92.5 ? t3_0 : t4_0))))}") in lines
+    # columns t0 to t100 hold 0.50 to 0.54
+    assert (".nodeset v(out)={vdd - (celsius < 13.5 ? 0.500000 : (celsius < 38.5 ? 0.510000 : (celsius < 67.5 ? "
+            "0.520000 : (celsius < 92.5 ? 0.530000 : 0.540000))))}") in lines
 
 
 def test_bad_start_table_fails(tmp_path):

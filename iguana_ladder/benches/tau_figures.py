@@ -120,20 +120,26 @@ def figures(folder: Path) -> list[tuple[str, float]]:
     return found
 
 
-def main(arguments: list[str] | None = None) -> int:
+def post(reader, label: str, arguments: list[str] | None = None) -> int:
+    """Print a run folder's figures as a post script, from SIGNOFF_DIR or the first argument;
+    nothing is printed when a sweep can't be read."""
     arguments = sys.argv[1:] if arguments is None else arguments
     folder = os.environ.get("SIGNOFF_DIR") or (arguments[0] if arguments else "")
     if not folder:
-        print("tau figures: no run folder, set SIGNOFF_DIR or give it as the first argument", file=sys.stderr)
+        print(f"{label}: no run folder, set SIGNOFF_DIR or give it as the first argument", file=sys.stderr)
         return 1
     try:
-        found = figures(Path(folder))
+        found = reader(Path(folder))
     except TauFigureError as error:
-        print(f"tau figures: {error}", file=sys.stderr)
+        print(f"{label}: {error}", file=sys.stderr)
         return 1
     for name, value in found:
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(arguments: list[str] | None = None) -> int:
+    return post(figures, "tau figures", arguments)
 
 
 if __name__ == "__main__":

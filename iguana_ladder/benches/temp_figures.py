@@ -1,8 +1,7 @@
-import os
 import sys
 from pathlib import Path
 
-from .tau_figures import TauFigureError, read_sweep, tau_from_sweep
+from .tau_figures import TauFigureError, post, read_sweep, tau_from_sweep
 
 TEMPERATURES = (0, 27, 50, 85, 100)  # C
 REFERENCE = 27  # C
@@ -82,19 +81,7 @@ def read_record_lines(path: Path) -> dict[str, list[float]]:
 
 
 def main(arguments: list[str] | None = None) -> int:
-    arguments = sys.argv[1:] if arguments is None else arguments
-    folder = os.environ.get("SIGNOFF_DIR") or (arguments[0] if arguments else "")
-    if not folder:
-        print("temp figures: no run folder, set SIGNOFF_DIR or give it as the first argument", file=sys.stderr)
-        return 1
-    try:
-        found = figures(Path(folder))
-    except TauFigureError as error:
-        print(f"temp figures: {error}", file=sys.stderr)
-        return 1
-    for name, value in found:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post(figures, "temp figures", arguments)
 
 
 if __name__ == "__main__":
