@@ -7,7 +7,7 @@ SETUP := $(BUILD)/.setup
         ota-sizing ota-bench ota-mismatch tau-table study-ota-junction study-ota-mismatch study-ota-corners \
         study-division-gmin study-side-matching study-side-trim study-side-chop study-side-leakage \
         check-low-current tau-start tau-bench tau-record study-integrator-headroom \
-        supply-bench supply-record study-supply-blocks temp-start temp-bench temp-record study-temp-models \
+        supply-bench supply-record study-supply-blocks temp-start temp-record study-temp-models \
         tau-gmin rcomp-table
 
 all: build
@@ -85,9 +85,6 @@ rcomp-table: $(SETUP)
 # The temperature bench starts each temperature from its own nodesets, found from 27 C outwards.
 temp-start: $(SETUP)
 	$(PYTHON) -m iguana_ladder.benches.temp start --work $(BUILD)/sizing/temp_start
-
-temp-bench: $(SETUP)
-	$(PYTHON) -m iguana_ladder.benches.temp deck benches/temp.sp
 
 # The tests hold the drift of tau at code 0 against R_comp's from this record.
 temp-record: build

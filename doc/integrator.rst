@@ -282,6 +282,30 @@ to 0.20%, against the 0.1% that a tenfold finer gmin may move a figure, because 
 gmin on ``out`` adds a few fS beside gm_eff of 2.2 pA/V. This is a listed miss in
 ``tests/test_integrator.py``; 19 of the 96 values move by more than 0.1%.
 
+Supply bench
+------------
+
+``benches/supply.sp`` (``make supply-bench``, from ``iguana_ladder/benches/supply.py``) solves
+the operating point at codes 0 and 15 with ``inp`` at 0.6 and 1.0 V and prints ``idd_ua``, the
+current from ``vdd`` with the 10 nA of ``ibias`` counted in. From ``signoff sim
+signoff/integrator.toml supply --schematic``, recorded in ``tests/cases/supply.csv`` (``make
+supply-record``), it reads 1.052 to 1.071 uA at tt, 1.016 to 1.038 uA at ss_cold and 1.091 to
+1.107 uA at ff_hot, a fifth of the supply_current row's 5 uA. A run takes about 30 s on one
+thread, most of it loading the models again at each reset, against the 10 s a bench run may
+take.
+
+``make study-supply-blocks`` feeds every block from its own source on a copy of the netlist
+and sets each block's current beside the plan's supply table (doc/integrator/supply.rst). The
+splitter draws about 340 nA that the plan gives it no share of, in its twelve amplifiers, bleeds
+and PTAT string. ``gm_bias`` draws about 227 nA, 150 nA of it in the master's two shifters, and
+``bias_dist`` about 249 nA, I_R twice among it.
+
+The sum of the currents that the bias line sets, from unit counts, is 923 nA against 1.052 to
+1.071 uA at tt, 12 to 14% under the bench, outside the 10% of the hand check. A W 10 um copy of
+the W 2 um diode carries about 1.4 times its share of W / L, so the four shifters' sinks draw 74 to
+78 nA each against 50 nA, and the amplifiers' tails without cascodes run high too. The miss is
+listed in ``tests/test_supply.py``.
+
 Headroom
 --------
 

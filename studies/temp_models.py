@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from iguana_ladder import spice  # noqa: E402
-from iguana_ladder.benches.temp import temp_deck  # noqa: E402
+from iguana_ladder.benches.temp import run as run_bench  # noqa: E402
 from iguana_ladder.benches.temp_figures import CODES, REFERENCE, TEMPERATURES, figures  # noqa: E402
 from iguana_ladder.blocks.integrator import IntegratorCell  # noqa: E402
 
@@ -26,20 +26,16 @@ def ngspice_library() -> str:
     return f".lib {path} tt"
 
 
-def deck(models: str) -> str:
-    """The temperature bench at tt on a model set, with the cells that sign-off would supply."""
+def header(models: str) -> list[str]:
+    """The models and cells that sign-off would supply at tt."""
     corner = spice.CORNERS[0]
-    title, body = temp_deck().split("\n", 1)
-    return "\n".join([title, models, f".temp {corner.temp}", f".param vdd={corner.vdd}", IntegratorCell().spice(),
-                      body])
+    return [models, f".temp {corner.temp}", f".param vdd={corner.vdd}", IntegratorCell().spice()]
 
 
 def run(name: str, models: str, work: Path) -> tuple[dict[str, list[float]], float]:
-    folder = work / name
     begin = time.monotonic()
-    spice.run(deck(models), folder, "temp")
     found: dict[str, list[float]] = {}
-    for figure, value in figures(folder):
+    for figure, value in run_bench(header(models), work / name):
         found.setdefault(figure, []).append(value)
     return found, time.monotonic() - begin
 
@@ -83,10 +79,12 @@ def report(results: dict[str, tuple[dict[str, list[float]], float]]) -> list[str
     lines += ["", f"Over every code and temperature the two sets' drifts of tau {verdict} within "
               f"{AGREEMENT} points: the largest difference is {worst:.2f} points.",
               "", ".. list-table::", "   :header-rows: 1", "", "   * - model set", "     - dev_pct (0 to 85 C, worst code)",
-              "     - dev100_pct (0 to 100 C, worst code)", "     - run time on one thread (s)"]
+              "     - dev100_pct (0 to 100 C, worst code)", "     - run time (s)"]
     for name, (found, seconds) in results.items():
         lines += [f"   * - {name}", f"     - {max(found['dev_pct']):.2f}", f"     - {max(found['dev100_pct']):.2f}",
                   f"     - {seconds:.0f}"]
+    lines += ["", "Each set's five temperatures ran as five ngspice runs at once, both sets together, and its",
+              "time is the wall time of its slowest run."]
     return lines
 
 
@@ -97,7 +95,7 @@ def main() -> None:
     args = parser.parse_args()
     corner = spice.CORNERS[0]
     sets = {"combined": spice.kit_corner(corner.process, corner.passives), "ngspice": ngspice_library()}
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(len(sets)) as pool:
         done = dict(zip(sets, pool.map(lambda item: run(item[0], item[1], args.work), sets.items())))
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text("\n".join(report(done)) + "\n")

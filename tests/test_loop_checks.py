@@ -110,7 +110,8 @@ def test_a_phase_a_turn_away_counts_as_the_same_phase():
     assert found.margin_deg == pytest.approx(45, abs=0.05)
 
 
-@pytest.mark.parametrize("order", [("tt", "ss_cold", "ff_hot"), ("ff_hot", "ss_cold", "tt"), ("ss_cold", "tt", "ff_hot")])
+@pytest.mark.parametrize("order", [("tt", "ss_cold", "ff_hot"), ("ff_hot", "ss_cold", "tt"),
+                                   ("ss_cold", "tt", "ff_hot")])
 def test_least_margin_in_any_order(order):
     values = {"tt": 76.5, "ss_cold": 56.3, "ff_hot": 74.9}
     assert loop_checks.least({corner: values[corner] for corner in order}) == ("ss_cold", 56.3)
@@ -213,15 +214,19 @@ def test_against_hand_just_past_the_factor(ratio, verdict):
     assert loop_checks.against_hand(ratio * 100.0, 100.0) == verdict
 
 
+def test_hand_estimate_by_hand():
+    # 0.45 nA / (1.3 x 25.9 mV) = 13.4 nS on 4 x 20 um x 20 um x 8.4 fF/um2 = 13.4 pF is 158.5 Hz
+    assert loop_checks.hand_unity(27, (20.0, 20.0), 4) == pytest.approx(158.5, rel=1e-3)
+
+
 def test_unity_gain_frequency_against_hand():
-    # 0.45 nA / (1.3 x 25.9 mV) = 13.4 nS on 4 x 20 um x 20 um x 8.4 fF/um2 = 13.4 pF is 158.5 Hz at 27 C
     bias = IntegratorCell().bias
-    hand = loop_checks.hand_unity(27, bias.loop_cap, bias.loop_caps)
-    if (bias.loop_cap, bias.loop_caps) == ((20.0, 20.0), 4):
-        assert hand == pytest.approx(158.5, rel=1e-3)
     record = loop_checks.read_margins(CASES / "loop_margin.csv")
-    simulated = record[PRODUCT, "tt", "vctrl"].margins.unity_hz
-    assert loop_checks.against_hand(simulated, hand) == "", f"{simulated:.4g} Hz simulated, {hand:.4g} Hz by hand"
+    for corner in spice.CORNERS:
+        hand = loop_checks.hand_unity(corner.temp, bias.loop_cap, bias.loop_caps)
+        simulated = record[PRODUCT, corner.name, "vctrl"].margins.unity_hz
+        message = f"{corner.name}: {simulated:.4g} Hz simulated, {hand:.4g} Hz by hand"
+        assert loop_checks.against_hand(simulated, hand) == "", message
 
 
 def test_recorded_vctrl_loop_meets_the_requirement():

@@ -8,7 +8,7 @@ from iguana_ladder.benches import temp
 from iguana_ladder.benches.division import StartError
 from iguana_ladder.benches.tau import CORE_NODES
 from iguana_ladder.benches.tau_figures import TauFigureError
-from iguana_ladder.benches.temp_figures import (CODES, FILE, RCOMP_FILE, TEMPERATURES, deviation, figures,
+from iguana_ladder.benches.temp_figures import (CODES, FILE, RCOMP_FILE, TEMPERATURES, column, deviation, figures,
                                                  read_record_lines)
 from iguana_ladder.blocks.integrator import IntegratorCell
 
@@ -36,10 +36,15 @@ def current(path: Path, kohm: float) -> None:
 def folder_with(tmp_path: Path, scale: dict[float, float]) -> Path:
     """Sweeps of every code and temperature, tau(code) = 0.25 s x 1.2^code times scale[temperature]."""
     for celsius in TEMPERATURES:
+        (tmp_path / column(celsius)).mkdir()
         for code in CODES:
-            sweep(tmp_path / FILE.format(celsius=celsius, code=code), 0.25 * 1.2 ** code * scale.get(celsius, 1.0))
-        current(tmp_path / RCOMP_FILE.format(celsius=celsius), 1000 * scale.get(celsius, 1.0))
+            sweep(path_of(tmp_path, celsius, code), 0.25 * 1.2 ** code * scale.get(celsius, 1.0))
+        current(tmp_path / column(celsius) / RCOMP_FILE.format(celsius=celsius), 1000 * scale.get(celsius, 1.0))
     return tmp_path
+
+
+def path_of(folder: Path, celsius: float, code: int) -> Path:
+    return folder / column(celsius) / FILE.format(celsius=celsius, code=code)
 
 
 def values(found: list[tuple[str, float]], name: str) -> list[float]:
@@ -81,7 +86,7 @@ def test_deviation_needs_the_reference():
 @pytest.mark.parametrize("change", ["missing", "short", "garbled", "rcomp"])
 def test_bad_sweep_fails(tmp_path, change):
     folder = folder_with(tmp_path, {})
-    path = folder / FILE.format(celsius=85, code=7)
+    path = path_of(folder, 85, 7)
     if change == "missing":
         path.unlink()
     elif change == "short":
@@ -89,7 +94,7 @@ def test_bad_sweep_fails(tmp_path, change):
     elif change == "garbled":
         path.write_text(path.read_text().replace("e-", "x-", 3))
     else:
-        (folder / RCOMP_FILE.format(celsius=50)).write_text("frequency v(out) v(out)\n1 0 0\n")
+        (folder / column(50) / RCOMP_FILE.format(celsius=50)).write_text("frequency v(out) v(out)\n1 0 0\n")
     with pytest.raises(TauFigureError):
         figures(folder)
 
@@ -112,22 +117,26 @@ def fake_drops() -> dict[str, dict[str, float]]:
     return {name: {node: 0.5 + k / 100 for node in CORE_NODES} for k, name in enumerate(temp.COLUMNS)}
 
 
-def test_deck_writes_every_sweep_the_post_script_reads():
-    deck = temp.temp_deck(IntegratorCell(), fake_drops())
+def test_deck_writes_every_sweep_the_figures_read():
+    drops = fake_drops()["t85"]
+    deck = temp.temperature_deck([".include header.spice"], 85, drops, IntegratorCell())
     written = re.findall(r"^wrdata (\S+) v\(out\)$", deck, re.M)
-    assert written == [FILE.format(celsius=celsius, code=code) for celsius in TEMPERATURES for code in CODES]
-    assert re.findall(r"^wrdata (\S+) i\(vrcomp\)$", deck, re.M) == [RCOMP_FILE.format(celsius=celsius)
-                                                                      for celsius in TEMPERATURES]
-    # the temperature is set after each reset, which would undo it
-    for celsius in TEMPERATURES:
-        assert f"\nalterparam celsius = {celsius:g}\nreset\nset temp = {celsius:g}\n" in deck
+    assert written == [FILE.format(celsius=85, code=code) for code in CODES]
+    assert re.findall(r"^wrdata (\S+) i\(vrcomp\)$", deck, re.M) == [RCOMP_FILE.format(celsius=85)]
+    assert "\nset temp = 85\n" in deck and deck.count("\nac ") == 16
 
 
-def test_start_values_follow_the_temperature():
-    lines = temp.start_lines(fake_drops())
-    # columns t0 to t100 hold 0.50 to 0.54
-    assert (".nodeset v(out)={vdd - (celsius < 13.5 ? 0.500000 : (celsius < 38.5 ? 0.510000 : (celsius < 67.5 ? "
-            "0.520000 : (celsius < 92.5 ? 0.530000 : 0.540000))))}") in lines
+def test_nodesets_are_numbers():
+    # expressions over a parameter per node cost about 14 s a point
+    deck = temp.temperature_deck([], 0, fake_drops()["t0"], IntegratorCell())
+    assert ".nodeset v(out)={vdd - 0.500000}" in deck.splitlines()
+    assert deck.count(".param") == 1 and ".param vin=0.8" in deck
+
+
+def test_run_without_signoff_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert temp.signoff_run() == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
 
 
 def test_bad_start_table_fails(tmp_path):
@@ -147,5 +156,34 @@ def test_copy_of_rcomp_is_the_cells():
     assert {line.split(" ", 4)[4] for line in lines if "res_high_po" in line} == {line.split(" ", 4)[4] for line in drawn}
 
 
-def test_committed_bench_is_current():
-    assert (ROOT / "benches" / "temp.sp").read_text() == temp.temp_deck()
+# HAND CHECKS AGAINST THE RECORDED RUN
+
+def recorded() -> dict[str, list[float]]:
+    return read_record_lines(CASES / "temp.csv")
+
+
+def drift(values: list[float], celsius: float) -> float:
+    at = dict(zip(TEMPERATURES, values))
+    return (at[celsius] / at[27] - 1) * 100
+
+
+def test_record_holds_every_figure():
+    found = recorded()
+    assert len(found["dev_pct"]) == len(found["dev100_pct"]) == 16 and len(found["tau_s"]) == 80
+    assert len(found["rcomp_kohm"]) == len(TEMPERATURES)
+
+
+def test_rcomp_drift_against_a_single_piece():
+    # a piece of W 0.35 um and L 20 um reads 20.86 and 21.49 kOhm at 27 and 81 C in the set that
+    # sign-off loads (architecture plan, OTA and master-slave loop), 0.0559% per C, so +3.24% to 85 C
+    assert drift(recorded()["rcomp_kohm"], 85) == pytest.approx((21.49 / 20.86 - 1) / 54 * 58 * 100, abs=0.3)
+
+
+# Listed miss: tau at code 0 drifts 1.3 points less than R_comp from 27 to 85 C, so the rest of
+# the chain (the slave's Gm against the master's, I_R / I_ms) moves by about -1.3%.
+@pytest.mark.xfail(strict=True, reason="listed miss: tau's drift at code 0 is 1.3 points under R_comp's at 85 C")
+def test_tau_drift_follows_rcomp():
+    found = recorded()
+    tau0 = [found["tau_s"][16 * j] for j in range(len(TEMPERATURES))]
+    for celsius in (0, 85):
+        assert drift(tau0, celsius) == pytest.approx(drift(found["rcomp_kohm"], celsius), abs=0.5), celsius

@@ -16,7 +16,7 @@ SWEEP = f"dec {POINTS} {LOWEST:g} {HIGHEST:g}"
 
 START_INPUTS = (0.6, 0.8, 1.0)  # V at inp
 RAMP = 10e-6  # s, supply and input from zero, fast against the loop
-STEPS = 1000  # maximum steps in a run, which sets its length
+STEPS = 600  # maximum steps in a run, sixty time constants of the vctrl loop
 PER_TIME_CONSTANT = 10  # maximum steps in 1 / (2 pi f_u) of the vctrl loop
 BAND = 1e-3  # V, settled within this of the operating point
 HOLD = 0.2  # share of the run at its end that must lie inside the band
@@ -263,7 +263,8 @@ def read_margins(path: Path) -> dict[tuple[str, str, str], MarginRow]:
         try:
             row = parse_margin_row(line)
         except ValueError:
-            raise LoopError(f"{path}, line {number}: {line!r} is not a cell, a corner, a loop and its figures") from None
+            raise LoopError(f"{path}, line {number}: {line!r} is not a cell, a corner, a loop and its "
+                            "figures") from None
         key = (row.cell, row.corner, row.loop)
         numbers = [row.low_gain, row.run_s] + [value for item in (row.margins, row.voltage) if item is not None
                                                for value in (item.unity_hz, item.margin_deg)]
@@ -440,8 +441,8 @@ def decibels(value: float | None) -> str:
 
 
 def margin_table(rows: list[MarginRow]) -> list[str]:
-    cells = [["Corner", "Loop", f"Gain at {LOWEST * 1000:g} mHz", "Unity gain (Hz)", "Phase margin (deg)", "Gain margin (dB)",
-              "T_v phase margin (deg)", "Run (s)"]]
+    cells = [["Corner", "Loop", f"Gain at {LOWEST * 1000:g} mHz", "Unity gain (Hz)", "Phase margin (deg)",
+              "Gain margin (dB)", "T_v phase margin (deg)", "Run (s)"]]
     for row in rows:
         if row.in_range:
             figures = [f"{row.margins.unity_hz:.4g}", f"{row.margins.margin_deg:.1f}",
@@ -515,13 +516,13 @@ def margin_section(rows: dict[tuple[str, str, str], MarginRow], starts: list[Sta
         lines += ["", " ".join(worst) + " These miss the requirement:", "", *[f"- {miss}" for miss in misses], ""]
     else:
         lines += ["", " ".join(worst) + " Every judged loop meets the requirement.", ""]
-    lines += proposal_lines(rows)
+    lines += proposal_lines(rows, bias)
     lines += hand_lines(product, bias)
     return lines
 
 
-def proposal_lines(rows: dict[tuple[str, str, str], MarginRow]) -> list[str]:
-    variants = sorted({cell for cell, _, _ in rows if cell != PRODUCT})
+def proposal_lines(rows: dict[tuple[str, str, str], MarginRow], bias) -> list[str]:
+    variants = list(dict.fromkeys(cell for cell, _, _ in rows if cell != PRODUCT))
     if not variants:
         return []
     lines = heading("Proposed change", "~") + [
@@ -529,8 +530,13 @@ def proposal_lines(rows: dict[tuple[str, str, str], MarginRow]) -> list[str]:
         "netlist, smallest first, at the corners where the loop is judged. gm_bias itself is not changed."]
     for variant in variants:
         trial = in_order(rows, variant)
+        field = variant.partition("=")[0]
+        now = getattr(bias, field, None)
         verdict = "clears" if not margin_misses(trial) else "does not clear"
-        lines += ["", f"``{variant}`` {verdict} the {trial[0].loop} loop:", "", *margin_table(trial)]
+        drawn = "" if now is None else f", against {now} in gm_bias,"
+        lines += ["", f"``{variant}``{drawn} {verdict} the {trial[0].loop} loop:", "", *margin_table(trial)]
+    lines += ["", "A change has been run for the loop gain only. It must pass both checks before gm_bias takes it, "
+              "because it also moves the operating point and the current with which the loop slews."]
     return lines + [""]
 
 
@@ -540,8 +546,8 @@ def hand_lines(product: list[MarginRow], bias) -> list[str]:
         "The vctrl loop integrates its error current on ka, so its unity-gain frequency is near "
         f"gm_loop / (2 pi C_ka), with gm_loop = I_ms / (n UT), I_ms = {I_MS * 1e9:g} nA and n = {SLOPE:g}. C_ka is "
         f"the CKA bank's W L Cox, {bias.loop_caps} gates of W {bias.loop_cap[0]:g} um and L {bias.loop_cap[1]:g} "
-        f"um at {COX * 1e3:g} fF/um2, or {gate_capacitance(bias.loop_cap, bias.loop_caps) * 1e12:.1f} pF. The simulated frequency must lie within a "
-        f"factor of {FACTOR:g} of the estimate.", ""]
+        f"um at {COX * 1e3:g} fF/um2, or {gate_capacitance(bias.loop_cap, bias.loop_caps) * 1e12:.1f} pF. The "
+        f"simulated frequency must lie within a factor of {FACTOR:g} of the estimate.", ""]
     cells = [["Corner", "UT (mV)", "Estimate (Hz)", "Simulated (Hz)", "Simulated / estimate", "Outside the factor"]]
     for row in product:
         if row.loop != "vctrl" or not row.in_range:

@@ -14,7 +14,7 @@ from .tau import OPTIONS, read_start, start_lines
 
 JOBS = 3
 # The trapezoidal rule rang on the splitter's PTAT node at tt and stopped with a timestep too
-# small; gear's damping gets through.
+# small. Gear's damping gets through.
 TRAN_OPTIONS = f"{OPTIONS} method=gear"
 
 

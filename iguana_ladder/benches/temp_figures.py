@@ -14,6 +14,11 @@ RCOMP_COLUMNS = ("frequency", "i(vrcomp)", "i(vrcomp)")
 RCOMP_TEST = 1.0  # V, the bench source's AC amplitude across R_comp's copy
 
 
+def column(celsius: float) -> str:
+    """The folder of one temperature's run, and its column of the start table."""
+    return f"t{celsius:g}"
+
+
 def deviation(taus: dict[float, float], span: tuple[float, float]) -> float:
     """Largest deviation of tau from its value at the reference temperature over a span of
     temperatures, in percent."""
@@ -40,7 +45,7 @@ def taus(folder: Path) -> dict[tuple[float, int], float]:
     found = {}
     for celsius in TEMPERATURES:
         for code in CODES:
-            path = folder / FILE.format(celsius=celsius, code=code)
+            path = folder / column(celsius) / FILE.format(celsius=celsius, code=code)
             sweep = read_sweep(path)
             try:
                 found[celsius, code] = tau_from_sweep(*sweep)
@@ -54,7 +59,8 @@ def figures(folder: Path) -> list[tuple[str, float]]:
     by_code = {code: {celsius: found[celsius, code] for celsius in TEMPERATURES} for code in CODES}
     result = [("dev_pct", deviation(by_code[code], BINDING_SPAN)) for code in CODES]
     result += [("dev100_pct", deviation(by_code[code], (min(TEMPERATURES), max(TEMPERATURES)))) for code in CODES]
-    result += [("rcomp_kohm", rcomp_kohm(folder / RCOMP_FILE.format(celsius=celsius))) for celsius in TEMPERATURES]
+    result += [("rcomp_kohm", rcomp_kohm(folder / column(celsius) / RCOMP_FILE.format(celsius=celsius)))
+               for celsius in TEMPERATURES]
     result += [("tau_s", found[celsius, code]) for celsius in TEMPERATURES for code in CODES]
     return result
 

@@ -19,7 +19,7 @@ exists. The slave OTA has a schematic too, held to the linear-range row through 
 The whole integrator has a schematic (`iguana_ladder.blocks.integrator`, doc/integrator.rst),
 with its level shifters, output stage, code drivers, master-slave bias loop (`gm_bias`) and bias
 distribution (`bias_dist`), which sign-off holds to the tau rows through `benches/tau.sp`, to the
-temperature rows through `benches/temp.sp`, to the supply row through `benches/supply.sp` and to
+temperature rows through `iguana_ladder.benches.temp`, to the supply row through `benches/supply.sp` and to
 the capacitance row through the `mim` bench. Everything else of the specification is listed in `signoff/pending`, which CI prints on
 every run.
 
@@ -74,7 +74,7 @@ bench over N mismatch samples. `make study-ota-corners`, `make study-ota-junctio
 For the integrator, `make tau-start` writes the tau bench's start values at each corner and
 input level, `make tau-bench` writes the bench, and `make tau-record` runs it at the three corners through
 `signoff sim` and records its tau for the tests. `make tau-gmin` records tau at a tenfold finer gmin.
-`make temp-start`, `make temp-bench` and `make temp-record` do the same for the temperature bench,
+`make temp-start` and `make temp-record` do the same for the temperature bench (`iguana_ladder.benches.temp`),
 and `make study-temp-models` runs it on both of the kit's model sets (doc/integrator/temp_models.rst). `make study-integrator-headroom` and
 `make check-low-current` write doc/integrator/headroom.rst and doc/integrator/low_current.rst.
 
