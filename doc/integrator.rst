@@ -282,6 +282,74 @@ to 0.20%, against the 0.1% that a tenfold finer gmin may move a figure, because 
 gmin on ``out`` adds a few fS beside gm_eff of 2.2 pA/V. This is a listed miss in
 ``tests/test_integrator.py``; 19 of the 96 values move by more than 0.1%.
 
+Temperature bench
+-----------------
+
+The temperature bench (``iguana_ladder/benches/temp.py``, a command bench of sign-off) runs the
+tau bench's AC at tt with ``inp`` at 0.8 V, at every code, at 0, 27, 50, 85 and 100 C, each
+temperature as a deck of its own in an ngspice of its own, all at once. A copy of R_comp on a
+bench source gives ``rcomp_kohm`` at each temperature. It prints ``dev_pct``, the largest
+deviation of tau from its value at 27 C over 0 to 85 C, and ``dev100_pct`` over 0 to 100 C,
+each for every code.
+
+- Each temperature starts from nodesets of its own (``make temp-start``), found outwards from
+  27 C, each from every node of its neighbour's solution. At 85 and 100 C the tau bench's
+  nodesets (the core nodes and the trim's) left the first point in gmin stepping from its own
+  solution, and so did the trim's with any one further block. The nodes of the master-slave
+  loop and the slave OTA together converged, so the bench sets 804 nodesets: those, the trim's,
+  the bias distribution's and the output stage's.
+- In one deck the nodesets had to follow a parameter, and with 804 of them as expressions a
+  point took about 14 s. As numbers in five decks they cost little beside the points' own
+  iterations.
+
+From ``signoff sim signoff/integrator.toml temp --schematic --corner tt``, recorded in
+``tests/cases/temp.csv`` (``make temp-record``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - temperature (C)
+     - 0
+     - 27
+     - 50
+     - 85
+     - 100
+   * - R_comp (kOhm)
+     - 989.0
+     - 1001.4
+     - 1013.3
+     - 1033.8
+     - 1043.5
+   * - tau at code 0 (s)
+     - 0.2807
+     - 0.2819
+     - 0.2837
+     - 0.2872
+     - 0.2879
+   * - tau at code 15 (s)
+     - 7.991
+     - 8.022
+     - 8.071
+     - 8.175
+     - 8.209
+
+``dev_pct`` is 1.88 to 1.93% over the codes, against the tau_temperature row's 5%, and
+``dev100_pct`` 2.11 to 2.40%, against the tau_temperature_paper row's 1.2%, which is missed.
+
+- R_comp rises 3.24% from 27 to 85 C, the figure that one piece's two values in the plan give.
+  tau at code 0 rises 1.88%, so the rest of the chain moves by about -1.3% over the same span,
+  against the 0.5 points that the hand check allows. This is a listed miss in
+  ``tests/test_temp.py``. The tau bench shows the slave's Gm under the master's by 3.8% at
+  ss_cold and 3.1% at ff_hot, which moves the same way.
+- At 85 C every code drifts alike (1.88 to 1.93%). The current of about 6.8 pA that the
+  splitter adds at code 0 at 85 C, whatever its input, does not change the small-signal
+  division, and tau at code 0 moves no more than at code 15. At 100 C the codes spread from
+  2.11 to 2.40%, the size of effect that this current would give there.
+- The run took 8.4 minutes with its five decks at once on a machine loaded with other runs
+  (about 15 s a point), against the 10 s a bench run may take.
+- ``make study-temp-models`` runs the bench on the kit's combined models and on its ngspice
+  library (doc/integrator/temp_models.rst).
+
 Supply bench
 ------------
 
@@ -308,6 +376,9 @@ listed in ``tests/test_supply.py``.
 
 Headroom
 --------
+
+The headroom and low-current figures below were made with ``vctrl`` and ``vg`` from the bench,
+before the master-slave loop, and have not been run again on the loop.
 
 ``make study-integrator-headroom`` (doc/integrator/headroom.rst) takes the operating points at
 ss_cold with ``inp`` at 1.0 V and at ff, 85 C, 1.62 V, codes 0 and 15, and prints ``r4``,

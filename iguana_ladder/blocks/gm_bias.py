@@ -43,7 +43,7 @@ class GmBiasCell:
     loop_cap: tuple[float, float] = (20.0, 20.0)  # um, each pfet gate on ka
     loop_caps: int = 4
     servo_ratio: int = 27  # source-side units of the gate-line amplifier for each well-side unit
-    servo_tail_units: int = 2
+    servo_tail_units: int = 1
     servo_cap: tuple[float, float] = (20.0, 20.0)  # um, pfet gate on vg
     kick: tuple[float, float] = (0.42, 1.0)  # um, start-up switch
     kick_sink: tuple[float, float] = (0.42, 20.0)  # um
