@@ -713,3 +713,60 @@ simulation. Its fixes are folded into the plan, and the last column says where e
      - minor
      - Open under ``unbuilt:bench:leakage``: each sample's words are set at 27 C and kept at
        0 and 85 C in the same run, and the figure is the worst of the three temperatures.
+
+Review of the master-slave loop as built
+----------------------------------------
+
+``gm_bias`` and ``bias_dist`` depart from the plan in their detail: a local diode pair sets
+I_R / I_ms by unit count, the driver of ``vctrl`` is current-limited, and the gate line comes
+from a servo on the master's sources. One fresh reviewer saw only the specification, the plan
+and the cells as built, and ran its own decks on the kit's models, most on the cell with two
+tail units in the gate-line amplifier. All four findings are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 44 10 42
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, and the run that tests it
+   * - G1
+     - Over 20 fixed-seed mismatch samples at tt, 27 C, on a reduced deck (``gm_bias``,
+       ``bias_dist``, the slave OTA and its followers), tau against C R_comp 240 spreads by 18.1%
+       (1 sigma), from -31.4% to +46.8%, against the plan's 3.8%. The master's followers, the
+       I_ms sense mirror (it carries four times I_ms) and the master OTA set most of it.
+     - major
+     - Open. Larger sense units and master followers, dV_ref toward 200 mV and arrays in the
+       I_R / I_ms chain, for under 3% (1 sigma). Test: the 20-seed deck, then the tau bench over
+       40 seeds.
+   * - G2
+     - The same errors are threshold mismatch in weak inversion, so they shrink as 1/T. Over the
+       20 samples at 0, 27 and 85 C the extra drift spreads by 1.9%, worst +4.8%, which with the
+       nominal +1.9% puts 2 of 20 parts past the tau_temperature row.
+     - major
+     - Open, with G1's fix. Test: the temperature bench over mismatch samples.
+   * - G3
+     - ``vg`` follows ``inp`` only, while ``out`` moves the slave's common mode. With ``out``
+       swept against a fixed ``inp`` the slave's Gm stays within 5% only from -150 to +110 mV
+       (260 mVpp) at tt and ss_cold, against the 400 mVpp row, and a 200 mV step starts with Gm
+       6% high going up and 9% low going down.
+     - major
+     - Open. Reference the master to the slave's common mode, for example a gate-only buffer on
+       ``out`` averaged with ``inp``. Test: the same sweep at three corners and inputs, and the
+       step bench's two slopes.
+   * - G4
+     - The slave's a Gm is 3.5% under the master's at tt because the master's output strings sit
+       on the sense diodes while the slave's sit on the splitter's inputs.
+     - minor
+     - Open. Cascodes that hold the master's outputs at the splitter's input potential. Test:
+       the two Gm that the tau bench prints agree within 1%.
+
+The reviewer found no fault in the stability of the ``vctrl`` loop (56 to 77 degrees), start-up
+from zero current and from the latched state at ss_cold and ff_hot (14 to 23 ms), power-up with
+``out`` at 0 V and ``inp`` at 1.0 V held quasi-statically (about 1.3 s), the nominal drift of
+tau, the supply current and the headroom of the bias devices. It found the gate-line loop at 43
+to 46 degrees with two tail units, which the single tail unit now clears (60 and 59 degrees at tt
+and ss_cold, doc/integrator/loop_checks.rst). It did not check extracted netlists, a supply-ramp
+transient, the other crossings, mismatch away from tt or on the whole integrator, or the step,
+noise, leakage and trim paths.

@@ -85,8 +85,10 @@ and tau follows R_comp x C over temperature and corners.
   the tails off nothing drives ``ka``.
 - The pair's gate line ``vg`` comes from a symmetrical amplifier that compares the master's
   sources with its wells. Its source side is 27 times wider, so it settles with the sources
-  about 3 UT under the wells. It drives ``vg`` from both rails, because ``vg`` sinks the four gate
-  diodes' current at any common mode.
+  about 3 UT under the wells, a little less at the slave. It drives ``vg`` from both rails,
+  because ``vg`` sinks the four gate diodes' current at any common mode. Its tail is one
+  bias-line unit, because with two its loop kept only 42 to 44 degrees of phase margin
+  (doc/integrator/loop_checks.rst).
 
 The operating points below are the tau bench's start values at code 0 (``make tau-start``).
 "Under the wells" is the mean of the two wells less the mean of the two sources.
@@ -102,19 +104,19 @@ The operating points below are the tau bench's start values at code 0 (``make ta
      - slave's sources under its wells (mV)
    * - tt
      - 109.7 to 110.1
-     - 0.283, 0.424, 0.567
+     - 0.294, 0.435, 0.578
      - 1.445
-     - 80 to 82
-     - 68 to 76
+     - 71 to 73
+     - 58 to 67
    * - ss_cold
      - 112.9 to 113.7
-     - 0.073, 0.210, 0.349
+     - 0.083, 0.219, 0.359
      - 1.133
-     - 67 to 71
-     - 57 to 68
+     - 59 to 62
+     - 48 to 60
    * - ff_hot
      - 106.3 to 106.5
-     - 1.969 to 1.972
+     - 1.970 to 1.973
      - 1.840
      - 192 to 201
      - 189 to 198
@@ -323,18 +325,18 @@ From ``signoff sim signoff/integrator.toml temp --schematic --corner tt``, recor
    * - tau at code 0 (s)
      - 0.2807
      - 0.2819
-     - 0.2837
+     - 0.2836
      - 0.2872
-     - 0.2879
+     - 0.2878
    * - tau at code 15 (s)
-     - 7.991
+     - 7.990
      - 8.022
-     - 8.071
-     - 8.175
-     - 8.209
+     - 8.070
+     - 8.174
+     - 8.208
 
 ``dev_pct`` is 1.88 to 1.93% over the codes, against the tau_temperature row's 5%, and
-``dev100_pct`` 2.11 to 2.40%, against the tau_temperature_paper row's 1.2%, which is missed.
+``dev100_pct`` 2.10 to 2.40%, against the tau_temperature_paper row's 1.2%, which is missed.
 
 - R_comp rises 3.24% from 27 to 85 C, the figure that one piece's two values in the plan give.
   tau at code 0 rises 1.88%, so the rest of the chain moves by about -1.3% over the same span,
@@ -344,9 +346,9 @@ From ``signoff sim signoff/integrator.toml temp --schematic --corner tt``, recor
 - At 85 C every code drifts alike (1.88 to 1.93%). The current of about 6.8 pA that the
   splitter adds at code 0 at 85 C, whatever its input, does not change the small-signal
   division, and tau at code 0 moves no more than at code 15. At 100 C the codes spread from
-  2.11 to 2.40%, the size of effect that this current would give there.
-- The run took 8.4 minutes with its five decks at once on a machine loaded with other runs
-  (about 15 s a point), against the 10 s a bench run may take.
+  2.10 to 2.40%, the size of effect that this current would give there.
+- The run took 10.9 minutes with its five decks at once on a machine loaded with other runs
+  (about 15 to 40 s a point), against the 10 s a bench run may take.
 - ``make study-temp-models`` runs the bench on the kit's combined models and on its ngspice
   library (doc/integrator/temp_models.rst).
 
@@ -357,8 +359,8 @@ Supply bench
 the operating point at codes 0 and 15 with ``inp`` at 0.6 and 1.0 V and prints ``idd_ua``, the
 current from ``vdd`` with the 10 nA of ``ibias`` counted in. From ``signoff sim
 signoff/integrator.toml supply --schematic``, recorded in ``tests/cases/supply.csv`` (``make
-supply-record``), it reads 1.052 to 1.071 uA at tt, 1.016 to 1.038 uA at ss_cold and 1.091 to
-1.107 uA at ff_hot, a fifth of the supply_current row's 5 uA. A run takes about 30 s on one
+supply-record``), it reads 1.031 to 1.050 uA at tt, 0.997 to 1.017 uA at ss_cold and 1.078 to
+1.093 uA at ff_hot, a fifth of the supply_current row's 5 uA. A run takes about 30 s on one
 thread, most of it loading the models again at each reset, against the 10 s a bench run may
 take.
 
@@ -368,8 +370,8 @@ splitter draws about 340 nA that the plan gives it no share of, in its twelve am
 and PTAT string. ``gm_bias`` draws about 227 nA, 150 nA of it in the master's two shifters, and
 ``bias_dist`` about 249 nA, I_R twice among it.
 
-The sum of the currents that the bias line sets, from unit counts, is 923 nA against 1.052 to
-1.071 uA at tt, 12 to 14% under the bench, outside the 10% of the hand check. A W 10 um copy of
+The sum of the currents that the bias line sets, from unit counts, is 829 nA against 1.031 to
+1.050 uA at tt, 20 to 21% under the bench, outside the 10% of the hand check. A W 10 um copy of
 the W 2 um diode carries about 1.4 times its share of W / L, so the four shifters' sinks draw 74 to
 78 nA each against 50 nA, and the amplifiers' tails without cascodes run high too. The miss is
 listed in ``tests/test_supply.py``.

@@ -228,13 +228,13 @@ def test_wide_copy_carries_more_than_its_count(tmp_path):
     assert 1.3 < wide / unit < 1.5
 
 
-# The sum misses at tt (run / hand 1.14 to 1.16), and the test must show it until the bias line's
+# The sum misses at tt (run / hand 1.24 to 1.27), and the test must show it until the bias line's
 # copies are corrected. The shifter sinks (W 10 um on the W 2 um diode) carry 74 to 78 nA, not
 # 50 nA, because the kit's lvt nfet of W 10 um carries about 1.4 times the current per W/L of one
 # of W 2 um at equal drain (the test above), and each 0.2 V of drain above the diode's adds about
 # 4.5%. Uncascoded amplifier tails on the line gain the same drain share, while the cascoded
 # copies in bias_dist carry about 8% under their count.
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="unit counts give 0.86 to 0.88 of the simulated supply current at tt")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: unit counts give 0.79 to 0.80 of the simulated supply current at tt")
 def test_supply_at_tt_against_unit_counts():
     hand = hand_supply(IntegratorCell())
     record = supply.read_record(CASES / "supply.csv")

@@ -39,7 +39,8 @@ def supply_deck(cell: IntegratorCell | None = None, drops: dict[str, dict[str, f
     for inp in LEVELS:
         lines += ["", f"alterparam vin = {inp:g}", "reset"]
         for code in CODES:
-            lines += [*code_lines(code, cell.drivers.bits), "op", "let idd = -1e6 * i(VDD)", f"echo {FIGURE} = $&idd"]
+            lines += [*code_lines(code, cell.drivers.bits), "op", "let idd = -1e6 * i(VDD)", f"echo {FIGURE} = $&idd",
+                      "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

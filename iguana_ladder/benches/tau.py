@@ -220,12 +220,14 @@ def tau_deck(cell: IntegratorCell | None = None, drops: dict[str, dict[str, floa
         "set wr_vecnames",
     ]
     for inp in INPUTS:
+        # Every analysis's plot is dropped once written: kept, they grew one run past 5 GB.
         lines += ["", f"alterparam vin = {inp:g}", "reset", *code_lines(0, cell.drivers.bits), "op",
-                  *master_lines(cell)]
+                  *master_lines(cell), "destroy all"]
         for code in CODES:
             lines += [*code_lines(code, cell.drivers.bits), f"ac {SWEEP}", f"wrdata {FILE.format(inp=inp, code=code)} v(out)"]
             if code == CODES[0]:
                 lines.append(f"wrdata {CAP_FILE.format(inp=inp)} i(vcap)")
+            lines.append("destroy all")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -1,5 +1,4 @@
 import argparse
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -7,6 +6,7 @@ from pathlib import Path
 from .. import spice
 from ..blocks.integrator import IntegratorCell
 from .division import StartError
+from .mim import NetlistError, environment
 from .tau import (NODESET_GROUPS, OPTIONS, SWEEP, bench_lines, code_lines, common, read_table, settled_drops, start_comment,
                   start_deck, write_table)
 from .tau_figures import TauFigureError
@@ -55,7 +55,10 @@ def temperature_deck(header: list[str], celsius: float, drops: dict[str, float],
     for code in CODES:
         lines += [*code_lines(code, cell.drivers.bits), f"ac {SWEEP}",
                   f"wrdata {FILE.format(celsius=celsius, code=code)} v(out)"]
-    lines += [f"wrdata {RCOMP_FILE.format(celsius=celsius)} i(vrcomp)", ".endc", ".end", ""]
+        if code == CODES[0]:
+            lines.append(f"wrdata {RCOMP_FILE.format(celsius=celsius)} i(vrcomp)")
+        lines.append("destroy all")
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -72,20 +75,13 @@ def run(header: list[str], folder: Path, drops: dict[str, dict[str, float]] | No
     return figures(folder)
 
 
-def environment(name: str) -> str:
-    value = os.environ.get(name, "")
-    if not value:
-        raise StartError(f"{name} is not set")
-    return value
-
-
 def signoff_run() -> int:
     """The bench as sign-off runs it, on its header and netlist, printing the figures."""
     try:
         header = [f".include {Path(environment('SIGNOFF_HEADER')).resolve()}",
                   f".include {Path(environment('SIGNOFF_NETLIST')).resolve()}"]
         found = run(header, Path(environment("SIGNOFF_DIR")))
-    except (StartError, spice.SpiceError, TauFigureError, OSError) as error:
+    except (StartError, NetlistError, spice.SpiceError, TauFigureError, OSError) as error:
         print(f"temp: {error}", file=sys.stderr)
         return 1
     for name, value in found:
