@@ -275,10 +275,12 @@ longer at every corner and both codes (``tests/test_integrator.py``). At tt I_ms
 over its count on the master's sense diode, and the slave's Gm sits 3.5% under the master's.
 
 At code 15 ff_hot keeps 28% over the tau_top_paper row's 5 s, so I_R / I_ms of 240 leaves more
-than the 10% margin asked for. The runs took about 5 minutes for the three corners at once on a
-machine loaded with other runs (a point takes 2.5 to 9 s, ff_hot being slowest), against the 10 s
-a bench run may take, so that limit is missed and the figure stands in the pending reason of
-``tau_top``. At tt and ss_cold the same runs with gmin at 1e-16 S are recorded in
+than the 10% margin asked for. The ss_cold run alone took 3.6 minutes, 2.8 minutes of CPU for its
+51 operating points (about 3.2 s each), and the three corners at once took 5 to 10 minutes on a
+machine loaded with other runs, ff_hot being slowest. That is against the 10 s a bench run may
+take, so the limit is missed and the figure stands in the pending reason of ``tau_top``. Each
+analysis's plot is dropped once its sweep is written, because kept they grew one run past 5 GB,
+where the machine ended it. At tt and ss_cold the same runs with gmin at 1e-16 S are recorded in
 ``tests/cases/tau_gmin_1e-16.csv`` (``make tau-gmin``). They move tau at codes 14 and 15 by up
 to 0.20%, against the 0.1% that a tenfold finer gmin may move a figure, because the junctions'
 gmin on ``out`` adds a few fS beside gm_eff of 2.2 pA/V. This is a listed miss in
@@ -350,7 +352,11 @@ From ``signoff sim signoff/integrator.toml temp --schematic --corner tt``, recor
 - The run took 10.9 minutes with its five decks at once on a machine loaded with other runs
   (about 15 to 40 s a point), against the 10 s a bench run may take.
 - ``make study-temp-models`` runs the bench on the kit's combined models and on its ngspice
-  library (doc/integrator/temp_models.rst).
+  library (doc/integrator/temp_models.rst). The ngspice library does not load the integrator,
+  because it has no model of nfet_03v3_nvt at W 8 um, L 0.9 um, the shifters' followers, which
+  the combined models bin. So the two drifts of tau are not compared, and the native follower
+  is the device whose model differs. R_comp alone drifts alike in both sets, +3.0% from 27 to
+  81 C by the plan's figures for one piece.
 
 Supply bench
 ------------
