@@ -229,11 +229,9 @@ def test_unity_gain_frequency_against_hand():
         assert loop_checks.against_hand(simulated, hand) == "", message
 
 
-def test_recorded_vctrl_loop_meets_the_requirement():
+def test_recorded_loops_meet_the_requirement():
     record = loop_checks.read_margins(CASES / "loop_margin.csv")
-    for corner in loop_checks.CORNERS:
-        found = record[PRODUCT, corner, "vctrl"]
-        assert found.in_range and loop_checks.passes(found.margins.margin_deg), corner
+    assert loop_checks.margin_misses([row for (cell, _, _), row in record.items() if cell == PRODUCT]) == []
 
 
 # START-UP

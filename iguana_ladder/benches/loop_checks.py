@@ -473,9 +473,8 @@ def margin_section(rows: dict[tuple[str, str, str], MarginRow], starts: list[Sta
         "driven together and the amplifier adds them with equal weight, so the returns and the drives are each "
         "summed.", "",
         f"At each point one AC sweep ({POINTS} points a decade from {LOWEST * 1000:g} mHz to {HIGHEST / 1e6:g} MHz) "
-        "has a voltage source "
-        "in series, which gives T_v = -v(return side) / v(drive side), and a second has a current source into the "
-        "drive side. Middlebrook's double injection combines the two into a loop gain that holds whatever the "
+        "has a voltage source in series, which gives T_v = -v(return side) / v(drive side), and a second has a "
+        "current source into the drive side. Middlebrook's double injection combines the two into a loop gain that holds whatever the "
         "impedances at the point, and the tables give its figures. inp sits at "
         f"{MARGIN_INPUT:g} V, and the operating point starts from the tau bench's start table with the tau "
         "bench's options.", "",
