@@ -231,7 +231,9 @@ spacing. It prints ``top_s``, ``code0_s`` and ``nonmonotonic_steps`` for each in
 
 The figures below are from ``signoff sim signoff/integrator.toml tau --schematic``, one corner
 a run, as recorded in ``tests/cases/tau.csv`` (``make tau-record``). Each cell gives ``inp`` at
-0.6, 0.8 and 1.0 V.
+0.6, 0.8 and 1.0 V. The record made with the bench's ``vctrl`` and ``vg``, before the loop, is kept
+beside it in ``tests/cases/tau_bench_bias.csv`` (7.61 to 7.65 s at code 15 at tt, 5.13 to 5.16 s at
+ff_hot).
 
 .. list-table::
    :header-rows: 1
@@ -381,6 +383,16 @@ The sum of the currents that the bias line sets, from unit counts, is 829 nA aga
 the W 2 um diode carries about 1.4 times its share of W / L, so the four shifters' sinks draw 74 to
 78 nA each against 50 nA, and the amplifiers' tails without cascodes run high too. The miss is
 listed in ``tests/test_supply.py``.
+
+Run time
+--------
+
+The whole ``.ci/run`` ran once on a clean clone of commit 5f365d8 under ``taskset -c 0,1``, with an
+empty HOME, in 2724 s (45.4 minutes), within the 60 minutes that CI may take on 2 cores (fourth
+review M3). Set-up took 16 s, the build 1 s, the tests 224 s and sign-off 2483 s, most of it the
+temperature bench's five decks and the tau bench's three corners sharing the two cores. Other
+runs used the machine's remaining cores at the time. Sign-off on 8 cores was not timed on this
+commit.
 
 Headroom
 --------

@@ -329,3 +329,8 @@ def test_rcomp_is_res_high_po_alone():
     text = IntegratorCell().bias.spice()
     resistors = [line for line in text.splitlines() if "res_" in line]
     assert len(resistors) == 48 and all("sky130_fd_pr__res_high_po w=0.35 l=20" in line for line in resistors)
+
+
+def test_record_before_the_loop_is_kept():
+    before = tau.read_record(CASES / "tau_bench_bias.csv")
+    assert len(before) == 3 * 48 and before["tt", 0.8, 15] == pytest.approx(7.62, abs=0.01)

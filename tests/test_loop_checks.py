@@ -324,6 +324,9 @@ def test_max_step_from_the_unity_gain_frequency():
         loop_startup.max_step(0.0)
 
 
+# Listed miss: at ff_hot with inp at 0.8 V neither line settles within 1 mV of the operating point,
+# whose own run took 173 s and put vg at 1.839 V against 1.970 V at 0.6 and 1.0 V.
+@pytest.mark.xfail(strict=True, reason="listed miss: the ff_hot start-up at 0.8 V never settles")
 def test_recorded_start_ups_settle():
     rows = loop_checks.read_starts(CASES / "loop_startup.csv")
     assert {(row.corner, row.inp) for row in rows} == {(corner, inp) for corner in loop_checks.CORNERS

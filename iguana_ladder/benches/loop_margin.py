@@ -102,12 +102,15 @@ def deck(cell: IntegratorCell, corner: spice.Corner, loop: str, drops: dict[str,
 def run(cell: IntegratorCell, name: str, corner: spice.Corner, loop: str, drops: dict[str, dict[str, float]],
         work: Path) -> MarginRow:
     folder = work / name / f"{corner.name}_{loop}"
+    sweeps = [folder / f"{loop}_{kind}.txt" for kind in ("voltage", "current")]
+    for sweep in sweeps:
+        sweep.unlink(missing_ok=True)
     started = time.perf_counter()
     found = spice.run(deck(cell, corner, loop, drops), folder, "loop")
     seconds = time.perf_counter() - started
     spice.one(found, "sweeps_done")
-    voltage = read_sweep(folder / f"{loop}_voltage.txt")
-    exact = combined(voltage, read_sweep(folder / f"{loop}_current.txt"))
+    voltage = read_sweep(sweeps[0])
+    exact = combined(voltage, read_sweep(sweeps[1]))
     low_gain = abs(exact[0][1])
     try:
         return MarginRow(name, corner.name, loop, margins(exact), margins(voltage), low_gain, seconds)

@@ -68,11 +68,14 @@ def run(cell: IntegratorCell, corner: spice.Corner, inp: float, unity_hz: float,
     op_s = time.perf_counter() - started
     targets = {line: spice.one(found, line) for line in LOOPS}
 
+    # A trace left by an earlier run must not stand in for this one's.
+    trace = folder / "tran" / "start.txt"
+    trace.unlink(missing_ok=True)
     step = max_step(unity_hz)
     started = time.perf_counter()
     spice.one(spice.run(tran_deck(cell, corner, inp, step), folder / "tran", "tran"), "tran_done")
     tran_s = time.perf_counter() - started
-    times, lines = read_trace(folder / "tran" / "start.txt")
+    times, lines = read_trace(trace)
     settled = {}
     for line in LOOPS:
         try:

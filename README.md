@@ -75,7 +75,12 @@ For the integrator, `make tau-start` writes the tau bench's start values at each
 input level, `make tau-bench` writes the bench, and `make tau-record` runs it at the three corners through
 `signoff sim` and records its tau for the tests. `make tau-gmin` records tau at a tenfold finer gmin.
 `make temp-start` and `make temp-record` do the same for the temperature bench (`iguana_ladder.benches.temp`),
-and `make study-temp-models` runs it on both of the kit's model sets (doc/integrator/temp_models.rst). `make study-integrator-headroom` and
+and `make study-temp-models` runs it on both of the kit's model sets (doc/integrator/temp_models.rst).
+`make supply-bench` and `make supply-record` write and record the supply bench, and `make
+study-supply-blocks` splits its current by block (doc/integrator/supply.rst). `make
+check-loop-margin` and `make check-loop-startup` check the master-slave loop's phase margin and its
+start-up from zero current (doc/integrator/loop_checks.rst), and `make rcomp-table` tabulates R_comp
+at each corner for the hand figure of tau. `make study-integrator-headroom` and
 `make check-low-current` write doc/integrator/headroom.rst and doc/integrator/low_current.rst.
 
 The offset of the two splitter sides is studied in doc/side_matching.rst, from the side-path
