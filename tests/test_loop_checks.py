@@ -31,7 +31,8 @@ def row(corner: str, loop: str, margin: float | None, cell: str = PRODUCT) -> Ma
 
 
 def start(corner: str, inp: float, vctrl: float | None, vg: float | None) -> StartRow:
-    return StartRow(corner, inp, {"vctrl": 1.4, "vg": 0.4}, {"vctrl": vctrl, "vg": vg}, 1e-4, 0.1, 500, 20.0, 300.0)
+    return StartRow(corner, inp, {"vctrl": 1.4, "vg": 0.4}, {"vctrl": 1.4001, "vg": 0.3999}, {"vctrl": vctrl, "vg": vg},
+                    1e-4, 0.1, 500, 20.0, 300.0)
 
 
 # MARGINS
@@ -324,14 +325,38 @@ def test_max_step_from_the_unity_gain_frequency():
         loop_startup.max_step(0.0)
 
 
-# Listed miss: at ff_hot with inp at 0.8 V neither line settles within 1 mV of the operating point,
-# whose own run took 173 s and put vg at 1.839 V against 1.970 V at 0.6 and 1.0 V.
-@pytest.mark.xfail(strict=True, reason="listed miss: the ff_hot start-up at 0.8 V never settles")
 def test_recorded_start_ups_settle():
     rows = loop_checks.read_starts(CASES / "loop_startup.csv")
     assert {(row.corner, row.inp) for row in rows} == {(corner, inp) for corner in loop_checks.CORNERS
                                                        for inp in loop_checks.START_INPUTS}
     assert loop_checks.start_misses(rows) == []
+
+
+# OPERATING POINTS
+
+LOG = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+{end}
+vctrl = 1.8355
+"""
+
+
+@pytest.mark.parametrize("end, fails", [
+    ("Note: True gmin stepping completed", False),
+    ("Warning: True gmin stepping failed\nNote: Starting source stepping\nWarning: source stepping failed\n"
+     "Note: Transient op started\nNote: Transient op finished successfully", True),
+])
+def test_an_operating_point_from_the_transient_fallback_fails(tmp_path, end, fails):
+    path = tmp_path / "op.log"
+    path.write_text(LOG.format(end=end))
+    if fails:
+        with pytest.raises(LoopError, match="no operating point"):
+            loop_checks.check_log(path)
+    else:
+        loop_checks.check_log(path)
+    with pytest.raises(LoopError, match="does not exist"):
+        loop_checks.check_log(tmp_path / "none.log")
 
 
 # NETLIST

@@ -1,5 +1,6 @@
 import cmath
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -293,6 +294,22 @@ def margin_misses(rows: list[MarginRow], free: tuple[tuple[str, str], ...] = FRE
     return misses
 
 
+# OPERATING POINTS
+
+# After gmin and source stepping fail, ngspice takes the end of a short transient as the
+# operating point and says it finished successfully.
+FALLBACK = re.compile(r"source stepping failed|transient op started", re.I)
+
+
+def check_log(path: Path) -> None:
+    """An ngspice log whose operating point was found; one from the transient fallback fails."""
+    if not path.is_file():
+        raise LoopError(f"{path} does not exist")
+    failed = [line.strip() for line in path.read_text().splitlines() if FALLBACK.search(line)]
+    if failed:
+        raise LoopError(f"{path}: no operating point converged ({'; '.join(failed)})")
+
+
 # START-UP TRACES
 
 def read_trace(path: Path) -> tuple[list[float], dict[str, list[float]]]:
@@ -349,6 +366,7 @@ class StartRow:
     corner: str
     inp: float  # V
     targets: dict[str, float]  # V at the operating point, by line
+    ends: dict[str, float]  # V at the end of the run
     settled: dict[str, float | None]  # s, None where the line never settled
     max_step_s: float
     length_s: float
@@ -363,8 +381,8 @@ class StartRow:
         return None if any(time is None for time in times) else max(times)
 
 
-START_COLUMNS = ("corner,inp,vctrl_v,vg_v,vctrl_settle_s,vg_settle_s,max_step_s,length_s,points,op_run_s,"
-                 "tran_run_s")
+START_COLUMNS = ("corner,inp,vctrl_v,vg_v,vctrl_end_v,vg_end_v,vctrl_settle_s,vg_settle_s,max_step_s,length_s,"
+                 "points,op_run_s,tran_run_s")
 NEVER = "never"
 
 
@@ -375,8 +393,8 @@ def write_starts(rows: list[StartRow], path: Path, command: str = STARTUP_COMMAN
     for row in rows:
         settled = [NEVER if row.settled[line] is None else f"{row.settled[line]:.6g}" for line in LOOPS]
         lines.append(",".join([row.corner, f"{row.inp:g}", *(f"{row.targets[line]:.6f}" for line in LOOPS),
-                               *settled, f"{row.max_step_s:.6g}", f"{row.length_s:.6g}", str(row.points),
-                               f"{row.op_s:.1f}", f"{row.tran_s:.1f}"]))
+                               *(f"{row.ends[line]:.6f}" for line in LOOPS), *settled, f"{row.max_step_s:.6g}",
+                               f"{row.length_s:.6g}", str(row.points), f"{row.op_s:.1f}", f"{row.tran_s:.1f}"]))
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
 
@@ -394,18 +412,19 @@ def read_starts(path: Path) -> list[StartRow]:
                 raise ValueError
             corner, inp = fields[0], float(fields[1])
             targets = dict(zip(LOOPS, map(float, fields[2:4])))
-            settled = {name: None if text == NEVER else float(text) for name, text in zip(LOOPS, fields[4:6])}
-            max_step, length, points = float(fields[6]), float(fields[7]), int(fields[8])
-            op_s, tran_s = float(fields[9]), float(fields[10])
+            ends = dict(zip(LOOPS, map(float, fields[4:6])))
+            settled = {name: None if text == NEVER else float(text) for name, text in zip(LOOPS, fields[6:8])}
+            max_step, length, points = float(fields[8]), float(fields[9]), int(fields[10])
+            op_s, tran_s = float(fields[11]), float(fields[12])
         except ValueError:
             raise LoopError(f"{path}, line {number}: {line!r} is not a corner, an input and its figures") from None
-        numbers = [inp, *targets.values(), max_step, length, op_s, tran_s,
+        numbers = [inp, *targets.values(), *ends.values(), max_step, length, op_s, tran_s,
                    *(time for time in settled.values() if time is not None)]
         if ((corner, inp) in keys or corner not in CORNERS or not all(map(math.isfinite, numbers))
                 or not max_step > 0 or not length > 0 or points < 3):
             raise LoopError(f"{path}, line {number}: {line!r} is repeated, unknown or out of range")
         keys.add((corner, inp))
-        rows.append(StartRow(corner, inp, targets, settled, max_step, length, points, op_s, tran_s))
+        rows.append(StartRow(corner, inp, targets, ends, settled, max_step, length, points, op_s, tran_s))
     if not rows:
         raise LoopError(f"{path} holds no run")
     return rows
@@ -474,8 +493,8 @@ def margin_section(rows: dict[tuple[str, str, str], MarginRow], starts: list[Sta
         "summed.", "",
         f"At each point one AC sweep ({POINTS} points a decade from {LOWEST * 1000:g} mHz to {HIGHEST / 1e6:g} MHz) "
         "has a voltage source in series, which gives T_v = -v(return side) / v(drive side), and a second has a "
-        "current source into the drive side. Middlebrook's double injection combines the two into a loop gain that holds whatever the "
-        "impedances at the point, and the tables give its figures. inp sits at "
+        "current source into the drive side. Middlebrook's double injection combines the two into a loop gain "
+        "that holds whatever the impedances at the point, and the tables give its figures. inp sits at "
         f"{MARGIN_INPUT:g} V, and the operating point starts from the tau bench's start table with the tau "
         "bench's options.", "",
         "T_v alone is valid where the drive side is a far smaller load than the return side. At ka the gate of "
@@ -568,10 +587,12 @@ def start_section(starts: list[StartRow] | None) -> list[str]:
         f"same time. Every node starts at 0 V, so no current flows but the {BIAS * 1e9:g} nA into ibias. A "
         "source holds out at inp, so that the master-slave loop's start-up is seen on its own, and the "
         "integrator's own start-up is not part of this check.", "",
-        "The operating point of each run comes from a separate run of the same bench at full supply, started "
-        f"from the tau bench's start table. A line has settled when it stays within {BAND * 1000:g} mV of its "
-        f"operating point until the end of the run, which it must do for the last {HOLD:.0%} of the run at least. "
-        "Otherwise it has never settled, and the check fails.", "",
+        "The operating point of each run is the integrator's own at full supply, with out free, as the tau "
+        "bench and the margin check find it from the tau bench's start table. With out held at inp the output "
+        "stage left its start values, and at ff_hot with inp at 0.8 V no operating point converged. A line has "
+        f"settled when it stays within {BAND * 1000:g} mV of its operating point until the end of the run, which it "
+        f"must do for the last {HOLD:.0%} of the run at least. Otherwise it has never settled, and the check "
+        "fails.", "",
         f"The maximum step is 1 / (2 pi f_u) of the vctrl loop at the corner over {PER_TIME_CONSTANT}, with f_u "
         f"from the margin record above, and every run is {STEPS} maximum steps long. The truncation-error "
         "control shortens the steps where the lines move faster, as the vg loop does. The runs use gear "
@@ -593,8 +614,10 @@ def start_section(starts: list[StartRow] | None) -> list[str]:
         lines += ["These never settle:", "", *[f"- {miss}" for miss in misses], ""]
     else:
         last = slowest(starts)
+        gap = max(abs(row.ends[line] - row.targets[line]) for row in starts for line in LOOPS)
         lines += [f"Every run settles. The slowest is at {last.corner} with inp at {last.inp:g} V, where both lines "
-                  f"are inside the band after {last.worst * 1000:.1f} ms.", ""]
+                  f"are inside the band after {last.worst * 1000:.1f} ms, and every line ends within "
+                  f"{gap * 1e6:.0f} uV of its operating point.", ""]
     return lines
 
 

@@ -9,8 +9,8 @@ from pathlib import Path
 from .. import spice
 from ..blocks.integrator import IntegratorCell
 from .loop_checks import (DOCUMENT, FREE, LOOPS, MARGIN_INPUT, MARGIN_RECORD, PRODUCT, START_RECORD, SWEEP, LoopError,
-                          MarginRow, OutOfRange, combined, margin_misses, margins, read_sweep, write_document,
-                          write_margins)
+                          MarginRow, OutOfRange, check_log, combined, margin_misses, margins, read_sweep,
+                          write_document, write_margins)
 from .tau import OPTIONS, bench_lines, code_lines, read_start, start_lines
 
 JOBS = 3
@@ -109,6 +109,7 @@ def run(cell: IntegratorCell, name: str, corner: spice.Corner, loop: str, drops:
     found = spice.run(deck(cell, corner, loop, drops), folder, "loop")
     seconds = time.perf_counter() - started
     spice.one(found, "sweeps_done")
+    check_log(folder / "loop.log")
     voltage = read_sweep(sweeps[0])
     exact = combined(voltage, read_sweep(sweeps[1]))
     low_gain = abs(exact[0][1])

@@ -8,9 +8,10 @@ from .. import spice
 from ..blocks.integrator import IntegratorCell
 from .division import BIAS
 from .loop_checks import (DOCUMENT, LOOPS, MARGIN_RECORD, PER_TIME_CONSTANT, PRODUCT, RAMP, START_INPUTS,
-                          START_RECORD, STEPS, LoopError, NeverSettled, StartRow, read_margins, read_trace,
-                          settling_time, start_misses, write_document, write_starts)
-from .tau import OPTIONS, read_start, start_lines
+                          START_RECORD, STEPS, LoopError, NeverSettled, StartRow, check_log, read_margins,
+                          read_trace, settling_time, start_misses, write_document, write_starts)
+from .tau import OPTIONS, code_lines, read_start, start_lines
+from .tau import bench_lines as tau_bench_lines
 
 JOBS = 3
 # The trapezoidal rule rang on the splitter's PTAT node at tt and stopped with a timestep too
@@ -25,17 +26,16 @@ def max_step(unity_hz: float) -> float:
     return 1 / (2 * math.pi * unity_hz * PER_TIME_CONSTANT)
 
 
-def bench_lines(cell: IntegratorCell, inp: float, ramp: bool) -> list[str]:
-    """Supply, bias and input, ramped from zero or at their values, with out held at inp."""
+def bench_lines(cell: IntegratorCell, inp: float) -> list[str]:
+    """Supply and input ramped from zero, the bias current from the start, and out held at inp."""
     codes = " ".join(f"code{k}" for k in range(cell.drivers.bits))
     trims = " ".join(f"trim{k}" for k in range(cell.trim.bits + 1))
-    supply, level = (f"pwl(0 0 {RAMP:g} {{vdd}})", f"pwl(0 0 {RAMP:g} {{vin}})") if ramp else ("{vdd}", "{vin}")
     return [
-        f"VDD vdd 0 {supply}",
+        f"VDD vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
         "VSS vss 0 0",
         f"IBIAS vdd ibias {BIAS:g}",
         f".param vin={inp:g}",
-        f"VINP inp 0 {level}",
+        f"VINP inp 0 pwl(0 0 {RAMP:g} {{vin}})",
         "VHOLD out inp 0",
         *[f"VCODE{k} code{k} 0 0" for k in range(cell.drivers.bits)],
         *[f"VTRIM{k} trim{k} 0 0" for k in range(cell.trim.bits + 1)],
@@ -44,18 +44,23 @@ def bench_lines(cell: IntegratorCell, inp: float, ramp: bool) -> list[str]:
 
 
 def op_deck(cell: IntegratorCell, corner: spice.Corner, inp: float, drops: dict[str, dict[str, float]]) -> str:
+    """The integrator's own operating point, out free, as the tau bench and the margin check take it.
+
+    With out held at inp the output stage leaves its start values, and at ff_hot with inp at
+    0.8 V neither gmin nor source stepping found a solution."""
     return "\n".join([
         f"* operating point of the master-slave bias at {corner.name}, inp at {inp:g} V",
         spice.kit_corner(corner.process, corner.passives), f".temp {corner.temp}", f".param vdd={corner.vdd}",
-        cell.spice(), *bench_lines(cell, inp, ramp=False), *start_lines(drops), OPTIONS,
-        ".control", "op", *[f"echo {line} = $&v(xdut.{line})" for line in LOOPS], ".endc", ".end", ""])
+        cell.spice(), *tau_bench_lines(cell, inp), *start_lines(drops), OPTIONS, ".control",
+        *code_lines(0, cell.drivers.bits), "op", *[f"echo {line} = $&v(xdut.{line})" for line in LOOPS],
+        ".endc", ".end", ""])
 
 
 def tran_deck(cell: IntegratorCell, corner: spice.Corner, inp: float, step: float) -> str:
     return "\n".join([
         f"* start-up of the master-slave bias at {corner.name}, inp at {inp:g} V",
         spice.kit_corner(corner.process, corner.passives), f".temp {corner.temp}", f".param vdd={corner.vdd}",
-        cell.spice(), *bench_lines(cell, inp, ramp=True), TRAN_OPTIONS,
+        cell.spice(), *bench_lines(cell, inp), TRAN_OPTIONS,
         ".control", "set wr_singlescale", "set wr_vecnames", f"tran {step:.6g} {STEPS * step:.6g} 0 {step:.6g}",
         "wrdata start.txt v(xdut.vctrl) v(xdut.vg)", "echo tran_done = 1", ".endc", ".end", ""])
 
@@ -66,6 +71,7 @@ def run(cell: IntegratorCell, corner: spice.Corner, inp: float, unity_hz: float,
     started = time.perf_counter()
     found = spice.run(op_deck(cell, corner, inp, drops), folder / "op", "op")
     op_s = time.perf_counter() - started
+    check_log(folder / "op" / "op.log")
     targets = {line: spice.one(found, line) for line in LOOPS}
 
     # A trace left by an earlier run must not stand in for this one's.
@@ -83,7 +89,8 @@ def run(cell: IntegratorCell, corner: spice.Corner, inp: float, unity_hz: float,
         except NeverSettled as error:
             print(f"{corner.name} at {inp:g} V: {line} {error}")
             settled[line] = None
-    return StartRow(corner.name, inp, targets, settled, step, times[-1], len(times), op_s, tran_s)
+    ends = {line: lines[line][-1] for line in LOOPS}
+    return StartRow(corner.name, inp, targets, ends, settled, step, times[-1], len(times), op_s, tran_s)
 
 
 def check(work: Path, margin_record: Path = MARGIN_RECORD, cell: IntegratorCell | None = None,
