@@ -685,7 +685,8 @@ simulation. Its fixes are folded into the plan, and the last column says where e
        follow ``inp``, so the lock is still possible. The cell leaves room for the preset: its
        R_comp buffer holds the node ``mid`` on ``inp`` with only a gate on ``inp``, and a switch
        from ``mid`` to ``out`` can hold ``out`` there until the loop has settled. The start-up
-       bench runs the case at tt and ff_hot.
+       bench runs the case at tt and ff_hot. On the schematic the case fails at ss, 1.62 V, 85 C
+       with ``inp`` at 0.9 and 1.0 V: ``out`` stays low, held by the out-side input junction.
    * - M2
      - Two master nodes one native Vgs from ``inp`` (up to 0.19 V at ff_hot), followed by the
        master's own followers, would put the master's wells 0.15 to 0.23 V over the slave's. With

@@ -29,10 +29,12 @@ Ports
      - 1.8 V nominal, 1.62 to 1.98 V
    * - ``inp``
      - in
-     - error voltage, 0.6 to 1.0 V
+     - error voltage, 0.6 to 1.0 V; power-up with ``inp`` at 0.9 V or over fails at ss, 1.62 V,
+       85 C (design review M1)
    * - ``out``
      - out
-     - output on the MIM array
+     - output on the MIM array, which may carry MOS gates only, since 1 pA of load moves it by
+       376 mV at code 15
    * - ``code0`` to ``code3``
      - in
      - division code, 1.8 V CMOS
